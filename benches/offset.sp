@@ -1,0 +1,45 @@
+nipslew offset: output minus input at three common modes
+.include ip/nipslew.spice
+.include benches/panel_ladder.spice
+
+.param small_mode=0 small_load=0
+.csparam supply={vdd}
+
+vdd vdd 0 {vdd}
+
+* input
+vdac dac 0 dc 0.3
+rdac dac inp 20k
+
+* mode and reference
+vmode mode 0 {small_mode*vdd}
+rmode mode small 10k
+iref 0 iref 1u
+rref iref 0 100meg
+
+xbuffer vdd 0 inp out out small iref nipslew
+xpanel out 0 panel_ladder sel={small_load}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(inp) v(out) i(vdd)
+
+let middle = supply/2
+let high = supply-0.3
+
+alter vdac dc = 0.3
+tran 10n 2u 0 20n
+wrdata offset_low.dat v(inp) v(out) i(vdd)
+
+alter vdac dc = $&middle
+tran 10n 2u 0 20n
+wrdata offset_mid.dat v(inp) v(out) i(vdd)
+
+alter vdac dc = $&high
+tran 10n 2u 0 20n
+wrdata offset_high.dat v(inp) v(out) i(vdd)
+.endc
+
+.end

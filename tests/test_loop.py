@@ -1,0 +1,79 @@
+import numpy as np
+import pytest
+
+from synthetic import loop_expected, loop_file, loop_run
+
+# gain, first pole and second pole; the least gain, margin and crossover sit in different loops
+LOOPS = [
+    (3e3, 500.0, 4e6),
+    (3e4, 50.0, 1.2e6),
+    (1e4, 60.0, 2e6),
+]
+
+
+@pytest.mark.parametrize("loops", [LOOPS, LOOPS[::-1], LOOPS[1:] + LOOPS[:1]])
+def test_two_pole_loops(tmp_path, bench, loops):
+    loop_run(tmp_path, loops)
+    expected = {mode: loop_expected(*loop, lowest=1.0) for mode, loop in zip(("low", "mid", "high"), loops)}
+    result = bench("loop", tmp_path)
+    assert result.status == 0, result.err
+    figures = result.figures
+
+    for mode, (margin, gain, crossover) in expected.items():
+        assert figures[f"pm_{mode}_deg"] == pytest.approx(margin, abs=0.05)
+        assert figures[f"gain_{mode}_db"] == pytest.approx(gain, abs=1e-3)
+        assert figures[f"ugf_{mode}_hz"] == pytest.approx(crossover, rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(min(value[0] for value in expected.values()), abs=0.05)
+    assert figures["gain_db"] == pytest.approx(min(value[1] for value in expected.values()), abs=1e-3)
+    assert figures["ugf_hz"] == pytest.approx(min(value[2] for value in expected.values()), rel=2e-3)
+
+
+def test_known_margin(tmp_path, bench):
+    # second pole at the crossover of a one-pole loop gives close to 52 degrees
+    loop_run(tmp_path, [(1e4, 100.0, 1e6)] * 3)
+    result = bench("loop", tmp_path)
+    assert result.status == 0, result.err
+    assert result.figures["pm_deg"] == pytest.approx(51.83, abs=0.05)
+    assert result.figures["ugf_hz"] == pytest.approx(786e3, rel=2e-3)
+    assert result.figures["gain_db"] == pytest.approx(80.0, abs=1e-3)
+
+
+def test_no_crossing_fails(tmp_path, bench):
+    loop_run(tmp_path)
+    loop_file(tmp_path / "loop_mid.dat", 1e4, 100.0, 3e6, frequency=np.logspace(0, 5, 501))
+    result = bench("loop", tmp_path)
+    assert result.status != 0
+    assert result.out == ""
+    assert "never falls through 1" in result.err
+
+
+def test_gain_below_one_fails(tmp_path, bench):
+    loop_run(tmp_path)
+    loop_file(tmp_path / "loop_high.dat", 0.5, 100.0, 3e6)
+    result = bench("loop", tmp_path)
+    assert result.status != 0
+    assert result.out == ""
+    assert "below 40 dB at the lowest frequency" in result.err
+
+
+def test_inverted_sign_fails(tmp_path, bench):
+    loop_run(tmp_path, [(-1e4, 100.0, 3e6)] * 3)
+    result = bench("loop", tmp_path)
+    assert result.status != 0
+    assert result.out == ""
+
+
+def test_slow_right_half_plane_pole(tmp_path, bench):
+    # -A / (1 - s/p1) / (1 + s/p2) has the margin of its left-half-plane twin
+    frequency = np.logspace(0, 9, 901)
+    twin = 1e4 / ((1 + 1j * frequency / 30.0) * (1 + 1j * frequency / 1e6))
+    flipped = -1e4 / ((1 - 1j * frequency / 30.0) * (1 + 1j * frequency / 1e6))
+    loop_run(tmp_path)
+    for name, gain in (("loop_low.dat", twin), ("loop_mid.dat", flipped), ("loop_high.dat", twin)):
+        ratio = -gain
+        np.savetxt(tmp_path / name, np.column_stack([frequency, ratio.real, ratio.imag]),
+                   header="frequency re im", comments="")
+    result = bench("loop", tmp_path)
+    assert result.status == 0, result.err
+    assert result.figures["pm_mid_deg"] == pytest.approx(result.figures["pm_low_deg"], abs=0.05)
+    assert result.figures["gain_mid_db"] == pytest.approx(80.0, abs=0.01)

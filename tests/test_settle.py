@@ -1,0 +1,115 @@
+import math
+
+import pytest
+
+from synthetic import DELAY, HIGH, LOW, settle_run
+
+STEP = HIGH - LOW
+
+
+def settling_us(tau):
+    return (DELAY + tau * math.log(1000)) * 1e6
+
+
+def exponential_slew(tau):
+    return 0.6 * STEP / (tau * math.log(4)) * 1e-6
+
+
+@pytest.mark.parametrize("order", ["fall", "rise"])
+def test_exponential_edges(tmp_path, bench, order):
+    # the first edge gets the faster time constant, whichever way it goes
+    taus = (0.2e-6, 0.6e-6)
+    options = settle_run(tmp_path, order=order, taus=taus)
+    result = bench("settle", tmp_path, *options)
+    assert result.status == 0, result.err
+    rise, fall = (taus[1], taus[0]) if order == "fall" else taus
+    figures = result.figures
+    assert figures["rise_us"] == pytest.approx(settling_us(rise), rel=0.01)
+    assert figures["fall_us"] == pytest.approx(settling_us(fall), rel=0.01)
+    assert figures["slew_rise_vus"] == pytest.approx(exponential_slew(rise), rel=0.01)
+    assert figures["slew_fall_vus"] == pytest.approx(exponential_slew(fall), rel=0.01)
+    assert figures["end_err_mv"] < 1e-3
+    assert figures["rest_change_pct"] == pytest.approx(0, abs=1e-6)
+    assert result.err == ""
+
+
+@pytest.mark.parametrize("order", ["fall", "rise"])
+def test_linear_slew(tmp_path, bench, order):
+    slopes = (2e6, 5e6) if order == "rise" else (5e6, 2e6)
+    options = settle_run(tmp_path, order=order, slopes=slopes)
+    result = bench("settle", tmp_path, *options)
+    assert result.status == 0, result.err
+    assert result.figures["slew_rise_vus"] == pytest.approx(2.0, rel=1e-3)
+    assert result.figures["slew_fall_vus"] == pytest.approx(5.0, rel=1e-3)
+    assert result.figures["rise_us"] == pytest.approx(STEP * 0.999 / 2.0, rel=1e-3)
+    assert result.figures["fall_us"] == pytest.approx(STEP * 0.999 / 5.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", ["fall", "rise"])
+@pytest.mark.parametrize("residuals", [(1.5e-3, -3.5e-3), (-3.5e-3, 1.5e-3)])
+def test_end_error_takes_worst_line(tmp_path, bench, order, residuals):
+    options = settle_run(tmp_path, order=order, residuals=residuals)
+    result = bench("settle", tmp_path, *options)
+    assert result.status == 0, result.err
+    assert result.figures["end_err_mv"] == pytest.approx(3.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", ["fall", "rise"])
+@pytest.mark.parametrize("currents, change", [((10e-6, 10.5e-6), 5.0), ((20e-6, 15e-6), 25.0)])
+def test_rest_change(tmp_path, bench, order, currents, change):
+    options = settle_run(tmp_path, order=order, currents=currents)
+    result = bench("settle", tmp_path, *options)
+    assert result.status == 0, result.err
+    assert result.figures["rest_change_pct"] == pytest.approx(change, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["fall", "rise"])
+def test_unsettled_edge_reports_line(tmp_path, bench, order):
+    taus = (0.3e-6, 3e-6) if order == "fall" else (3e-6, 0.3e-6)
+    options = settle_run(tmp_path, order=order, taus=taus)
+    result = bench("settle", tmp_path, *options)
+    assert result.status == 0, result.err
+    assert result.figures["rise_us"] == pytest.approx(10.0)
+
+    # after an unsettled rise the fall starts closer to its final level
+    remaining = STEP * math.exp(-(10e-6 - DELAY) / 3e-6) if order == "rise" else 0.0
+    fall = DELAY + 0.3e-6 * math.log((STEP - remaining) / (1e-3 * STEP))
+    assert result.figures["fall_us"] == pytest.approx(fall * 1e6, rel=0.002)
+    assert "rise edge not settled" in result.err
+
+
+def test_zero_rest_current_fails(tmp_path, bench):
+    options = settle_run(tmp_path, currents=(0.0, 10e-6))
+    result = bench("settle", tmp_path, *options)
+    assert result.status != 0
+    assert result.out == ""
+    assert "rest current" in result.err
+
+
+@pytest.mark.parametrize("levels, message", [
+    ((4.8, 2.5, 0.2), "two fall edges"),
+    ((0.2, 2.5, 4.8), "two rise edges"),
+    ((4.8, 4.8, 0.2), "no input step"),
+])
+def test_edges_must_be_one_rise_one_fall(tmp_path, bench, levels, message):
+    options = settle_run(tmp_path, levels=levels)
+    result = bench("settle", tmp_path, *options)
+    assert result.status != 0
+    assert result.out == ""
+    assert message in result.err
+
+
+def test_truncated_run_fails(tmp_path, bench):
+    options = settle_run(tmp_path, rest=4e-6)
+    options[-1] = repr(5e-6)
+    result = bench("settle", tmp_path, *options)
+    assert result.status != 0
+    assert result.out == ""
+    assert "truncated" in result.err
+
+
+def test_run_starting_late_fails(tmp_path, bench):
+    options = settle_run(tmp_path, first=0.5e-6)
+    result = bench("settle", tmp_path, *options)
+    assert result.status != 0
+    assert result.out == ""
