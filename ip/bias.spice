@@ -5,7 +5,7 @@
 * reference diode, four units of 0.25 uA
 xnref iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
-* open-pin pull-down, about 50 nA from two long devices in series
+* open-pin pull-down, about 50 nA by ratio, from two long devices in series
 xnpull1 small iref npull vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=1.9 ps=1.9
 xnpull2 npull iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=1.9 ps=1.9
 

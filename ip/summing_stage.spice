@@ -3,8 +3,8 @@
 .subckt summing_stage fa fb fc fd pu pd vbp vcp vcn vfp vfn vdd vss
 
 * top sources, five bias units (1.25 uA large), one unit more than the
-* n tail; long L for a high overdrive, so their mismatch refers to the
-* input at about 0.5 mV
+* n tail; long L for a high overdrive, so their mismatch refers little
+* to the input
 xptopa fa vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=5 ad=1.8 as=1.8 pd=9.6 ps=9.6
 xptopb fb vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=5 ad=1.8 as=1.8 pd=9.6 ps=9.6
 

@@ -6,13 +6,15 @@
 xpsense ru pu psrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xnsense rd pd nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* limiters, about 8 uA in either mode, set from the fixed reference;
-* an unlimited boost floods the bottom mirror with p-tail current after
-* an undershoot and latches the output low
+* limiters, set from the fixed reference so they do not grow in small
+* mode; an unlimited boost floods the bottom mirror with p-tail current
+* after an undershoot and latches the output low
 xplimit psrc vlimp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2
 xnlimit nsrc vlimn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* subtraction, two bias units each: 2.5 times the sense rest current
+* subtraction, two bias units each: 1.7 times the sense rest current,
+* about two sigma of sense threshold mismatch; a third unit makes the
+* boost miss the ladder's slow tail
 xnsub ru vsubn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=2 ad=0.6 as=1.2 pd=3.6 ps=6.4
 xpsub rd vsubp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=2 ad=0.6 as=1.2 pd=3.6 ps=6.4
 

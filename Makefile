@@ -1,0 +1,36 @@
+# nipslew column buffer
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup run test pytest signoff pending crossings clean
+
+all: run
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "the sky130A PDK is missing under PDK_ROOT"; exit 1; }
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+# main job: the settle bench at the typical corner
+run: setup
+	signoff sim signoff/nipslew.toml settle --corner tt
+
+test: pytest signoff pending
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+# nipslew
+
+nipslew is a rail-to-rail class-AB column buffer for a TFT-LCD source driver,
+built on the SKY130 5 V devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`). It is
+used as a unity-gain follower that settles a full-swing step into a long RC
+column line every line period, at a static current small enough to repeat for
+every column. An adaptive tail boost copies a fraction of the output current
+into the input tails and the top folding nodes, so the slew current is there
+only while the output current is large.
+
+The circuit is hand-written SPICE, one block a file under `ip/`:
+
+```
+            iref   small
+              |      |
+          +---v------v---+  vbn vbp vcn vcp vabp vabn vlimp
+          |     bias     |----------------------------------+
+          +--------------+                                  |
+  inp ---+--------------+ fa fb  +---------------+  pu  +---v-----------+
+  inn ---| input_stage  |------->| summing_stage |----->| output_stage  |---+--- out
+         | n, p pairs,  | fc fd  | folded        |  pd  | class-AB ctrl |   |
+         | tails, steer |------->| cascode, fcs  |----->| drivers, Cc   |   |
+         +--^--------^--+        +---------------+      +--+--------+---+   |
+            | tn     | tp                                  | pu     | pd    |
+         +--+--------+------------------------------------+--------+--+    |
+         |  tail_boost: sense, subtract, limit, mirror B into tn, tp,  |    |
+         |  fa and fb                                                  |    |
+         +-------------------------------------------------------------+    |
+  inn is tied to out in the channel.
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 4.5 to 5.5 V |
+| vss | supply | ground and substrate |
+| inp | input | non-inverting input, 0.2 V to vdd-0.2 V |
+| inn | input | inverting input, tied to out in the channel |
+| out | output | column line drive |
+| small | input | panel mode: low (or open) for the large panel, high for the small panel |
+| iref | input | 1.0 uA reference current flowing into the pin |
+
+## Results
+
+Figures are from `signoff run signoff/nipslew.toml` on the schematic with
+estimated wire loads, at the five locked corners (tt; ss at 4.5 V, -30 C and
+85 C; ff at 5.5 V, -30 C and 85 C). Nothing is extracted yet. Worst case over
+the corners and the mode and load combinations each row names.
+
+| Row | Limit | Worst (schematic) | Where |
+|---|---|---|---|
+| 99.9% settling, large panel, rising | 5.0 us | 1.56 us | ss_hot |
+| 99.9% settling, large panel, falling | 5.0 us | 1.56 us | ss_cold |
+| 99.9% settling, small panel, rising | 2.0 us | 1.37 us | ss_cold |
+| 99.9% settling, small panel, falling | 2.0 us | 1.25 us | ss_hot |
+| quiescent current, large panel | 16 uA | 14.5 uA | tt |
+| quiescent current, small panel | 40 uA | 35.1 uA | tt |
+| offset sigma at 0.3 V, 30 samples | 3.0 mV | 2.39 mV | ss_hot, large panel |
+| offset sigma at vdd/2, 30 samples | 3.0 mV | 1.30 mV | ss_hot, large panel |
+| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 2.17 mV | ss_hot, large panel |
+| unity-gain phase margin | 45 deg | 48.0 deg | ff_hot, large panel, small ladder |
+| open-loop DC gain | 72 dB | 79.7 dB | ff_hot |
+| rest current change across edges | 10% | 0.28% | ss_cold |
+| output error 20 us after power-up | 10 mV | 0.56 mV | ff_hot |
+| line-end error, twelve-line pattern | 10 mV | 0.59 mV | tt |
+| line-end error after full-swing edges | 10 mV | 1.60 mV | ff_hot |
+| model against transistors | 15% | not built | |
+| partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.18 us | ss_hot |
+| partial rise from 2.0 V, large panel (project row) | 5.0 us | 3.25 us | ss_hot |
+| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.90 us | ss_hot |
+| partial rise from 2.0 V, small panel (project row) | 2.0 us | 1.59 us | ss_hot |
+
+The stretch rows: large-panel settling within 3.5 us is met (1.56 us), and the
+1.5 mV offset sigma is met at vdd/2 (1.30 mV) but missed at 0.3 V (2.39 mV) and
+at vdd-0.3 V (2.17 mV). What is not built or not met yet is listed in
+`signoff/pending`, which CI prints. `doc/design_notes.rst` keeps the
+failures met on the way and one open finding: the sign of the open-loop gain
+below the dominant pole is not settled by the design.
+
+## Use
+
+Two commands do the set-up and the work on a machine with ngspice, the
+`signoff` sign-off command and the sky130A PDK under `PDK_ROOT`:
+
+```
+make run     # the settle bench at the typical corner, printing its figures
+make test    # pytest for the measurements, then signoff run on each configuration
+```
+
+`signoff` is a tool the project needs and does not contain. Only a run that
+ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| ip/ | the top cell `nipslew.spice`, one file for each block, and the estimated wire loads |
+| benches/ | ngspice testbenches and the five-section panel ladder |
+| nipslew/ | Python measurements of settling, slew rate, offset, loop margins, quiescent current |
+| tests/ | pytest for the measurements, `cases/` written here, `faults/` planted circuit faults |
+| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| doc/ | design review table and design notes |
