@@ -104,3 +104,39 @@ The design keeps two units. The sense devices here are larger than the plan's
 ratio of 1.7 (about 18 mV in weak inversion) is about two sigma, which is
 what the plan meant to buy. The ratio of 2.5 itself is not met. The offset bench prints each sample's rest current, which shows
 any boost left on at rest as a spread of static current.
+
+Budgets at the typical corner
+-----------------------------
+From ``signoff run signoff/nipslew.toml`` on the schematic at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - Schematic at tt
+   * - large-panel settling, rise and fall
+     - 3.5 us
+     - 1.34 and 1.33 us
+   * - small-panel settling, rise and fall
+     - 1.4 us
+     - 1.16 and 1.05 us
+   * - quiescent current, large panel
+     - 13.2 uA
+     - 14.5 uA
+   * - quiescent current, small panel
+     - 28 uA
+     - 35.1 uA
+   * - phase margin, worst combination
+     - 55 deg
+     - 53.5 deg (large mode, small ladder)
+
+Three figures miss their budget, though not the specification's limits. The
+large-panel drivers run at about 10 uA rather than 8 uA, since a driver
+replica of one or two whole fingers sets about 10 or 5 uA, and 10 uA gives
+the margin that the small ladder needs. Small mode scales every bias current by
+2.5 from one switched finger in the master branch, so its drivers run at
+about 24 uA instead of 16 uA; a separate switch for the class-AB loops would
+bring it near the budget. The phase margin with the small ladder in large
+mode is 1.5 degrees short of the 55 degree target at tt and 48 degrees at
+ff_hot.

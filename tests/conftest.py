@@ -21,3 +21,9 @@ def bench(capsys):
         captured = capsys.readouterr()
         return Outcome(status, captured.out, captured.err)
     return call
+
+
+def assert_failed(result, text):
+    assert result.status != 0
+    assert result.out == ""
+    assert text in result.err

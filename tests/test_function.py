@@ -1,6 +1,7 @@
 import pytest
 
 from synthetic import function_run
+from conftest import assert_failed
 
 
 @pytest.mark.parametrize("worst", [0, 4, 11])
@@ -19,6 +20,4 @@ def test_worst_line(tmp_path, bench, worst):
 def test_truncated_fails(tmp_path, bench):
     options = function_run(tmp_path, [1e-3] * 10, lines=12)
     result = bench("function", tmp_path, *options)
-    assert result.status != 0
-    assert result.out == ""
-    assert "truncated" in result.err
+    assert_failed(result, "truncated")

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from synthetic import loop_expected, loop_file, loop_run
+from conftest import assert_failed
 
 # gain, first pole and second pole; the least gain, margin and crossover sit in different loops
 LOOPS = [
@@ -42,18 +43,14 @@ def test_no_crossing_fails(tmp_path, bench):
     loop_run(tmp_path)
     loop_file(tmp_path / "loop_mid.dat", 1e4, 100.0, 3e6, frequency=np.logspace(0, 5, 501))
     result = bench("loop", tmp_path)
-    assert result.status != 0
-    assert result.out == ""
-    assert "never falls through 1" in result.err
+    assert_failed(result, "never falls through 1")
 
 
 def test_gain_below_one_fails(tmp_path, bench):
     loop_run(tmp_path)
     loop_file(tmp_path / "loop_high.dat", 0.5, 100.0, 3e6)
     result = bench("loop", tmp_path)
-    assert result.status != 0
-    assert result.out == ""
-    assert "below 40 dB at the lowest frequency" in result.err
+    assert_failed(result, "below 40 dB at the lowest frequency")
 
 
 def test_inverted_sign_fails(tmp_path, bench):

@@ -1,6 +1,7 @@
 import pytest
 
 from synthetic import offset_run
+from conftest import assert_failed
 
 
 def test_signed_offsets(tmp_path, bench):
@@ -33,14 +34,10 @@ def test_file_shorter_than_window_fails(tmp_path, bench):
     offset_run(tmp_path)
     offset_run(tmp_path, end=0.4e-6, offsets={"high": 0.7e-3})
     result = bench("offset", tmp_path)
-    assert result.status != 0
-    assert result.out == ""
-    assert "offset_high.dat" in result.err
+    assert_failed(result, "offset_high.dat")
 
 
 def test_truncated_before_end_fails(tmp_path, bench):
     offset_run(tmp_path)
     result = bench("offset", tmp_path, "--end", "4e-6")
-    assert result.status != 0
-    assert result.out == ""
-    assert "truncated" in result.err
+    assert_failed(result, "truncated")

@@ -1,6 +1,7 @@
 import pytest
 
 from synthetic import powerup_run
+from conftest import assert_failed
 
 
 @pytest.mark.parametrize("error", [-3e-3, 4.5e-3])
@@ -22,6 +23,4 @@ def test_window_is_half_microsecond(tmp_path, bench):
 def test_truncated_fails(tmp_path, bench):
     options = powerup_run(tmp_path, end=15e-6)
     result = bench("powerup", tmp_path, *options)
-    assert result.status != 0
-    assert result.out == ""
-    assert "truncated" in result.err
+    assert_failed(result, "truncated")

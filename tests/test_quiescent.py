@@ -3,6 +3,7 @@ import pathlib
 import pytest
 
 from synthetic import quiescent_run
+from conftest import assert_failed
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -23,17 +24,13 @@ def test_ngspice_layout(bench):
 def test_reversed_sign_fails(tmp_path, bench):
     options = quiescent_run(tmp_path, sign=1.0)
     result = bench("quiescent", tmp_path, *options)
-    assert result.status != 0
-    assert result.out == ""
-    assert "sign" in result.err
+    assert_failed(result, "sign")
 
 
 def test_truncated_fails(tmp_path, bench):
     options = quiescent_run(tmp_path, end=5e-6)
     result = bench("quiescent", tmp_path, *options)
-    assert result.status != 0
-    assert result.out == ""
-    assert "truncated" in result.err
+    assert_failed(result, "truncated")
 
 
 def test_empty_window_fails(tmp_path, bench):

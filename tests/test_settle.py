@@ -3,6 +3,7 @@ import math
 import pytest
 
 from synthetic import DELAY, HIGH, LOW, settle_run
+from conftest import assert_failed
 
 STEP = HIGH - LOW
 
@@ -81,9 +82,7 @@ def test_unsettled_edge_reports_line(tmp_path, bench, order):
 def test_zero_rest_current_fails(tmp_path, bench):
     options = settle_run(tmp_path, currents=(0.0, 10e-6))
     result = bench("settle", tmp_path, *options)
-    assert result.status != 0
-    assert result.out == ""
-    assert "rest current" in result.err
+    assert_failed(result, "rest current")
 
 
 @pytest.mark.parametrize("levels, message", [
@@ -103,9 +102,7 @@ def test_truncated_run_fails(tmp_path, bench):
     options = settle_run(tmp_path, rest=4e-6)
     options[-1] = repr(5e-6)
     result = bench("settle", tmp_path, *options)
-    assert result.status != 0
-    assert result.out == ""
-    assert "truncated" in result.err
+    assert_failed(result, "truncated")
 
 
 def test_run_starting_late_fails(tmp_path, bench):
