@@ -13,7 +13,7 @@ setup: build/.setup
 build/.setup: requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
-	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "the sky130A PDK is missing under PDK_ROOT"; exit 1; }
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "the sky130A PDK is missing under PDK_ROOT"; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 

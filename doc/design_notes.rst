@@ -32,8 +32,8 @@ the p tail; the p pair pushed it into the bottom mirror, which could not sink
 it at 0.3 V of drain, so the bottom cascodes cut off and pd stayed high. Each
 sense device now has a series limiter of about 8 uA, set from the fixed
 reference so that it does not grow in small mode, the bottom mirror is shorter
-(4/12) and the bottom cascodes are wider (8/1). No latched operating point
-was found afterwards at 0.3 V, vdd/2 and 4.7 V in either mode.
+(4/12) and the bottom cascodes are wider (8/1). An operating-point run at tt
+afterwards found no latched state at 0.3 V, vdd/2 and 4.7 V in either mode.
 
 Oscillation at the low rail
 ---------------------------
@@ -49,16 +49,16 @@ Phase margin
 ------------
 With 0.35 pF Miller capacitors the margin at 0.3 V common mode was near zero
 and 33 degrees at vdd/2 with the small ladder. Each capacitor is now about
-1 pF with about 15 kOhm of kit poly resistor in series, and the drivers run at
-about 10 uA in large mode. The worst margin over the locked corners is 48
-degrees (ff_hot, large mode, small ladder).
+1 pF with 21.7 kOhm of kit poly resistor in series, and the drivers run at
+about 10 uA in large mode. The series resistor bought about 1.5 degrees going
+from 15 to 21.7 kOhm.
 
 Slow rising edge in small mode
 ------------------------------
 Small-mode rising settling was 2.02 us against the 2.0 us limit. The pMOS
 limiter, an L = 1 um device biased from an L = 20 um diode, passed only about
 3 uA, so the rising edge got little boost. It was widened to 3 um, and the
-small-panel rise is now 1.14 us.
+small-panel rise is now 1.15 us at tt.
 
 Offset at 0.3 V common mode
 ---------------------------
@@ -66,7 +66,7 @@ The first steering pair (5/5, in weak inversion) split the unused n tail
 between the two top folding nodes with a mismatch that referred to the input
 through the p pair alone, and the 0.3 V offset sigma was 3.04 mV in large
 mode. The steering devices are now 1/20, in strong inversion, with their gates
-at vabn, and the sigma is 2.3 mV. The stretch offset rows (1.5 mV) are still
+at vabn, and the sigma is 2.3 mV at tt (2.39 mV at ss_hot). The stretch offset rows (1.5 mV) are still
 missed at 0.3 V and vdd-0.3 V.
 
 Sign of the open-loop gain at low frequency
@@ -117,10 +117,10 @@ From ``signoff run signoff/nipslew.toml`` on the schematic at tt:
      - Schematic at tt
    * - large-panel settling, rise and fall
      - 3.5 us
-     - 1.34 and 1.33 us
+     - 1.33 and 1.27 us
    * - small-panel settling, rise and fall
      - 1.4 us
-     - 1.16 and 1.05 us
+     - 1.15 and 1.02 us
    * - quiescent current, large panel
      - 13.2 uA
      - 14.5 uA
@@ -129,14 +129,21 @@ From ``signoff run signoff/nipslew.toml`` on the schematic at tt:
      - 35.1 uA
    * - phase margin, worst combination
      - 55 deg
-     - 53.5 deg (large mode, small ladder)
+     - 55.5 deg (large mode, small ladder)
 
-Three figures miss their budget, though not the specification's limits. The
+Two figures miss their budget, though not the specification's limits. The
 large-panel drivers run at about 10 uA rather than 8 uA, since a driver
 replica of one or two whole fingers sets about 10 or 5 uA, and 10 uA gives
 the margin that the small ladder needs. Small mode scales every bias current by
 2.5 from one switched finger in the master branch, so its drivers run at
 about 24 uA instead of 16 uA; a separate switch for the class-AB loops would
 bring it near the budget. The phase margin with the small ladder in large
-mode is 1.5 degrees short of the 55 degree target at tt and 48 degrees at
-ff_hot.
+mode falls to 49.4 degrees at ff_hot.
+
+Offset operating points
+-----------------------
+At ss_cold some mismatch samples of the offset bench reach their operating
+point only through ngspice's transient fallback, after gmin and source
+stepping fail. The offset measurement now refuses a sample whose offset still
+moves by more than 0.1 mV between its last two half-microsecond windows. In
+the last full run the largest such move was 0.02 mV.

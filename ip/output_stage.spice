@@ -16,9 +16,9 @@ xndrv out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=40 ad=12 as=12.6 p
 
 * miller capacitors into the cascode sources, each with a lead-zero
 * resistor above the large-mode driver 1/gm
-xrzt out czt vss sky130_fd_pr__res_high_po_0p69 l=30
+xrzt out czt vss sky130_fd_pr__res_high_po_0p69 l=45
 xcct fb czt sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrzb out czb vss sky130_fd_pr__res_high_po_0p69 l=30
+xrzb out czb vss sky130_fd_pr__res_high_po_0p69 l=45
 xccb fd czb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends output_stage

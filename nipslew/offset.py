@@ -14,7 +14,13 @@ def measure(options, folder):
     for mode in ("low", "mid", "high"):
         table = read(folder, f"offset_{mode}.dat", NAMES)
         end = table.last if options.end is None else options.end
-        offset = table.mean(table["v(out)"] - table["v(inp)"], end - options.window, end)
+        error = table["v(out)"] - table["v(inp)"]
+        offset = table.mean(error, end - options.window, end)
+        before = table.mean(error, end - 2 * options.window, end - options.window)
+        # an operating point found by ngspice's transient fallback can still be moving
+        if abs(offset - before) > options.max_drift:
+            raise DataError(f"{table.filename}: not settled, the offset moved "
+                            f"{(offset - before) * 1e3:.4g} mV over the last two windows")
         figures.append((f"{mode}_mv", offset * 1e3))
         if mode == "mid":
             current = table.mean(supply(table), end - SUPPLY_WINDOW, end)
@@ -29,6 +35,8 @@ def main(argv=None):
     arguments = parser(PROGRAM)
     arguments.add_argument("--window", type=seconds, default=0.5e-6, help="averaging window (s)")
     arguments.add_argument("--end", type=seconds, help="end of the run (s), default the last sample")
+    arguments.add_argument("--max-drift", type=float, default=0.1e-3,
+                           help="largest change between the last two windows (V)")
     return run(PROGRAM, arguments, measure, argv)
 
 

@@ -17,7 +17,7 @@ def test_signed_offsets(tmp_path, bench):
 def test_time_weighted_mean(tmp_path, bench):
     # the offset drifts 1 mV/us, so its mean over the last 0.5 us lies 0.25 mV below the end value
     offset_run(tmp_path, slope=1e3)
-    result = bench("offset", tmp_path)
+    result = bench("offset", tmp_path, "--max-drift", "1e-3")
     assert result.status == 0, result.err
     assert result.figures["low_mv"] == pytest.approx(1.25, abs=1e-4)
     assert result.figures["mid_mv"] == pytest.approx(-2.25, abs=1e-4)
@@ -25,7 +25,7 @@ def test_time_weighted_mean(tmp_path, bench):
 
 def test_window_option(tmp_path, bench):
     offset_run(tmp_path, slope=1e3)
-    result = bench("offset", tmp_path, "--window", "1e-6")
+    result = bench("offset", tmp_path, "--window", "1e-6", "--max-drift", "1")
     assert result.status == 0, result.err
     assert result.figures["high_mv"] == pytest.approx(0.2, abs=1e-4)
 
@@ -41,3 +41,17 @@ def test_truncated_before_end_fails(tmp_path, bench):
     offset_run(tmp_path)
     result = bench("offset", tmp_path, "--end", "4e-6")
     assert_failed(result, "truncated")
+
+
+def test_unsettled_run_fails(tmp_path, bench):
+    # 0.4 mV/us moves the offset 0.2 mV between the last two windows
+    offset_run(tmp_path)
+    offset_run(tmp_path, slope=0.4e3, offsets={"mid": -2.0e-3})
+    result = bench("offset", tmp_path)
+    assert_failed(result, "not settled")
+
+
+def test_slow_drift_passes(tmp_path, bench):
+    offset_run(tmp_path, slope=0.1e3)
+    result = bench("offset", tmp_path)
+    assert result.status == 0, result.err

@@ -49,25 +49,25 @@ the corners and the mode and load combinations each row names.
 | Row | Limit | Worst (schematic) | Where |
 |---|---|---|---|
 | 99.9% settling, large panel, rising | 5.0 us | 1.56 us | ss_hot |
-| 99.9% settling, large panel, falling | 5.0 us | 1.56 us | ss_cold |
-| 99.9% settling, small panel, rising | 2.0 us | 1.37 us | ss_cold |
-| 99.9% settling, small panel, falling | 2.0 us | 1.25 us | ss_hot |
+| 99.9% settling, large panel, falling | 5.0 us | 1.50 us | ff_hot |
+| 99.9% settling, small panel, rising | 2.0 us | 1.29 us | ss_hot |
+| 99.9% settling, small panel, falling | 2.0 us | 1.21 us | ss_hot |
 | quiescent current, large panel | 16 uA | 14.5 uA | tt |
 | quiescent current, small panel | 40 uA | 35.1 uA | tt |
 | offset sigma at 0.3 V, 30 samples | 3.0 mV | 2.39 mV | ss_hot, large panel |
 | offset sigma at vdd/2, 30 samples | 3.0 mV | 1.30 mV | ss_hot, large panel |
 | offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 2.17 mV | ss_hot, large panel |
-| unity-gain phase margin | 45 deg | 48.0 deg | ff_hot, large panel, small ladder |
+| unity-gain phase margin | 45 deg | 49.4 deg | ff_hot, large panel, small ladder |
 | open-loop DC gain | 72 dB | 79.7 dB | ff_hot |
 | rest current change across edges | 10% | 0.28% | ss_cold |
 | output error 20 us after power-up | 10 mV | 0.56 mV | ff_hot |
-| line-end error, twelve-line pattern | 10 mV | 0.59 mV | tt |
+| line-end error, twelve-line pattern | 10 mV | 0.60 mV | tt |
 | line-end error after full-swing edges | 10 mV | 1.60 mV | ff_hot |
 | model against transistors | 15% | not built | |
 | partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.18 us | ss_hot |
-| partial rise from 2.0 V, large panel (project row) | 5.0 us | 3.25 us | ss_hot |
-| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.90 us | ss_hot |
-| partial rise from 2.0 V, small panel (project row) | 2.0 us | 1.59 us | ss_hot |
+| partial rise from 2.0 V, large panel (project row) | 5.0 us | 3.24 us | ss_hot |
+| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.87 us | ss_hot |
+| partial rise from 2.0 V, small panel (project row) | 2.0 us | 1.57 us | ss_hot |
 
 The stretch rows: large-panel settling within 3.5 us is met (1.56 us), and the
 1.5 mV offset sigma is met at vdd/2 (1.30 mV) but missed at 0.3 V (2.39 mV) and
