@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup run test pytest signoff pending crossings clean
+.PHONY: all setup run test pytest signoff pending clean
 
 all: run
 

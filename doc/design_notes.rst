@@ -3,8 +3,9 @@ Design notes
 
 Each failure met while the first cut was brought up at the typical corner is
 kept here with its cause and fix. Figures come from ngspice runs of the
-schematic (``signoff sim`` at tt unless a corner is named), with estimated
-wire loads.
+schematic with estimated wire loads, at tt unless a corner is named, either by
+``signoff sim`` or by short operating-point and transient decks written for
+the purpose and not kept.
 
 Model bins
 ----------
@@ -81,7 +82,10 @@ closed loop is stable in every transient run (small steps at vdd/2 ring and
 settle), and the phase in the integrator band is near -90 degrees wherever it
 was read. The loop measurement therefore reads the phase from the band where
 |L| falls through 100 and unwraps from there, and the open-loop gain row uses
-the magnitude at 1 Hz. The cause was not found; it stays open.
+the magnitude at 1 Hz. The cause was not found; it stays open. During the
+search the class-AB pMOS and its replica were moved into wells at their own
+sources. That restored the sign at vdd/2 in one case but not in general; it
+stays because it takes the body effect out of the class-AB loop.
 
 Subtraction current
 -------------------
