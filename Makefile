@@ -1,10 +1,12 @@
 # nipslew column buffer
 
 PYTHON ?= python3
+# a Python with the klayout module
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup run test pytest signoff pending clean
+.PHONY: all setup run test pytest signoff pending gds crossings clean
 
 all: run
 
@@ -26,8 +28,19 @@ test: pytest signoff pending
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+gds: build/gds/nipslew.gds
+
+build/gds/nipslew.gds: layout/nipslew.py
+	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with klayout: set LAYOUT_PYTHON or PYTHON_EXE"; exit 1; }
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/nipslew.py
+
+signoff: setup gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# once-only runs outside the locked corners; results go into the design notes
+crossings: setup
+	signoff run crossings/crossings.toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

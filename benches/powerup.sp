@@ -2,7 +2,7 @@ nipslew powerup: supply ramp from 0 with the input at vdd/2
 .include ip/nipslew.spice
 .include benches/panel_ladder.spice
 
-.param small_mode=0 small_load=0
+.param small_mode=0 small_load=0 iref_ua=1.0 mode_open=0
 
 vdd vdd 0 pwl(0 0 20u {vdd})
 
@@ -11,10 +11,11 @@ rupper vdd inp 200k
 rlower inp 0 200k
 
 * mode follows the supply
+* mode_open leaves the pin on 1e15 Ohm, an open pin for the pull-down
 emode mode 0 vdd 0 {small_mode}
-rmode mode small 10k
+rmode mode small {mode_open > 0.5 ? 1e15 : 10k}
 
-iref 0 iref 1u
+iref 0 iref {iref_ua*1u}
 rref iref 0 100meg
 
 xbuffer vdd 0 inp out out small iref nipslew

@@ -5,8 +5,8 @@ import numpy as np
 from nipslew.waveform import DataError, parser, read, run
 
 PROGRAM = "nipslew.loop"
-MODES = ("low", "mid", "high")
-FIGURES = (("pm", "deg"), ("gain", "db"), ("ugf", "hz"))
+MODES = ("bottom", "low", "mid", "high", "top")
+FIGURES = (("pm", "deg"), ("gain", "db"), ("ugf", "hz"), ("gain_ac", "db"), ("gain_dc", "db"))
 
 # The phase is read from the integrator band, where |L| is 100. A sign error
 # in the bench puts it near +90 degrees there instead of -90. Below that band
@@ -15,6 +15,7 @@ FIGURES = (("pm", "deg"), ("gain", "db"), ("ugf", "hz"))
 # right-half-plane pole under the dominant pole without touching the margin.
 BAND_DB = 40.0
 MAX_BAND_ERROR = 45.0
+MAX_REST = 0.01
 
 
 def margins(table):
@@ -47,17 +48,36 @@ def margins(table):
     return float(margin), float(decibels[0]), float(crossover)
 
 
+def dc_gain(table):
+    # T is out against the source between out and inn with inp held, so
+    # A = T / (1 - T) at a fixed common mode
+    transfer, rest = table["transfer_function"][0], table["rest"][0]
+    if abs(rest) > MAX_REST:
+        raise DataError(f"{table.filename}: out follows the shift by {transfer:.6g}, "
+                        "so the loop is not closed")
+    if rest == 0:
+        raise DataError(f"{table.filename}: 1 - T is zero, the gain cannot be read")
+    gain = transfer / rest
+    return float(20 * np.log10(abs(gain))), gain < 0
+
+
 def measure(options, folder):
     results = {}
+    negatives = 0
     for mode in MODES:
         table = read(folder, f"loop_{mode}.dat", ["frequency", "re", "im"])
-        results[mode] = margins(table)
+        margin, gain_ac, crossover = margins(table)
+        table = read(folder, f"loop_dc_{mode}.dat", ["transfer_function", "rest"], least=1)
+        gain_dc, negative = dc_gain(table)
+        results[mode] = (margin, min(gain_ac, gain_dc), crossover, gain_ac, gain_dc)
+        negatives += int(negative)
 
     figures = []
     for position, (name, unit) in enumerate(FIGURES):
         figures.append((f"{name}_{unit}", min(results[mode][position] for mode in MODES)))
     for position, (name, unit) in enumerate(FIGURES):
         figures.extend((f"{name}_{mode}_{unit}", results[mode][position]) for mode in MODES)
+    figures.append(("negative_points", negatives))
     return figures
 
 

@@ -21,7 +21,7 @@ def crossing(scale, values, level, rising):
     return float(scale[index - 1] + fraction * (scale[index] - scale[index - 1]))
 
 
-def edge(table, start, stop, before, final):
+def edge(table, start, stop, before, final, tail_after):
     step = final - before
     label = "rise" if step > 0 else "fall"
     scale, output = table.span(table["v(out)"], start, stop)
@@ -52,13 +52,21 @@ def edge(table, start, stop, before, final):
         raise DataError(f"{table.filename}: no 20% to 80% interval on the {label} edge")
     slew = 0.6 * abs(step) / (times[1] - times[0])
 
-    return label, settle, slew
+    # largest error late in the line
+    late = scale >= start + tail_after
+    if not late.any():
+        raise DataError(f"{table.filename}: the line is shorter than --tail-after")
+    tail = float(np.max(np.abs(error[late]))) / abs(step)
+
+    return label, settle, slew, tail
 
 
 def measure(options, folder):
     first, line, rest = options.first_edge, options.line, options.rest
     if line <= 0 or rest < 0:
         raise DataError("--line must be positive and --rest not negative")
+    if not 0 <= options.tail_after < line:
+        raise DataError("--tail-after must lie within the line")
     end = first + 2 * line + rest
     table = read(folder, "settle.dat", ["time", "v(dac)", "v(out)", "i(vdd)"])
     table.cover(first - REST_WINDOW, end)
@@ -75,8 +83,8 @@ def measure(options, folder):
 
     edges = {}
     for start, before, final in zip(starts, levels, levels[1:]):
-        label, settle, slew = edge(table, start, start + line, before, final)
-        edges[label] = (settle, slew)
+        label, settle, slew, tail = edge(table, start, start + line, before, final, options.tail_after)
+        edges[label] = (settle, slew, tail)
 
     ends = [first + line, first + 2 * line]
     end_error = max(abs(table.at(table["v(out)"], instant) - table.at(table["v(dac)"], instant))
@@ -96,6 +104,9 @@ def measure(options, folder):
         ("slew_fall_vus", edges["fall"][1] * 1e-6),
         ("end_err_mv", end_error * 1e3),
         ("rest_change_pct", 100 * abs(after - before) / before),
+        ("tail_pct", 100 * max(edges["rise"][2], edges["fall"][2])),
+        ("tail_rise_pct", 100 * edges["rise"][2]),
+        ("tail_fall_pct", 100 * edges["fall"][2]),
     ]
 
 
@@ -104,6 +115,8 @@ def main(argv=None):
     arguments.add_argument("--first-edge", type=seconds, required=True, help="start of the first edge (s)")
     arguments.add_argument("--line", type=seconds, required=True, help="line time (s)")
     arguments.add_argument("--rest", type=seconds, required=True, help="hold after the last line (s)")
+    arguments.add_argument("--tail-after", type=seconds, required=True,
+                           help="start of the tail window after each edge (s)")
     return run(PROGRAM, arguments, measure, argv)
 
 

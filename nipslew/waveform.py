@@ -37,7 +37,7 @@ def aliases(name):
     return result
 
 
-def read(folder, filename, names):
+def read(folder, filename, names, ordered=True, least=MIN_ROWS):
     path = os.path.join(folder, filename)
     try:
         with open(path) as handle:
@@ -57,8 +57,8 @@ def read(folder, filename, names):
         raise DataError(f"{filename}: header '{' '.join(lines[0][1])}', expected '{' '.join(names)}'")
 
     rows = lines[1:]
-    if len(rows) < MIN_ROWS:
-        raise DataError(f"{filename}: {len(rows)} data rows, at least {MIN_ROWS} needed")
+    if len(rows) < least:
+        raise DataError(f"{filename}: {len(rows)} data rows, at least {least} needed")
     table = np.empty((len(rows), len(names)))
     for index, (number, fields) in enumerate(rows):
         if len(fields) != len(names):
@@ -69,7 +69,7 @@ def read(folder, filename, names):
             raise DataError(f"{filename}: line {number} holds a non-numeric entry")
         if not np.all(np.isfinite(table[index])):
             raise DataError(f"{filename}: line {number} holds a NaN or infinite entry")
-        if index and table[index, 0] <= table[index - 1, 0]:
+        if ordered and index and table[index, 0] <= table[index - 1, 0]:
             raise DataError(f"{filename}: {names[0]} does not increase at line {number}")
     return Table(filename, names, table)
 

@@ -29,7 +29,8 @@ def figures(text):
 
 
 def settle_run(folder, order="fall", taus=(0.3e-6, 0.5e-6), residuals=(0.0, 0.0),
-               currents=(10e-6, 10e-6), first=2e-6, line=10e-6, rest=5e-6, slopes=None, levels=None):
+               currents=(10e-6, 10e-6), first=2e-6, line=10e-6, rest=5e-6, slopes=None, levels=None,
+               tail_after=2.5e-6):
     if levels is None:
         levels = (HIGH, LOW, HIGH) if order == "fall" else (LOW, HIGH, LOW)
     end = first + 2 * line + rest
@@ -59,7 +60,8 @@ def settle_run(folder, order="fall", taus=(0.3e-6, 0.5e-6), residuals=(0.0, 0.0)
     drawn[scale >= first + 2 * line + 1e-6] = currents[1]
 
     write(folder / "settle.dat", ["time", "v(dac)", "v(out)", "i(vdd)"], scale, dac, output, -drawn)
-    return ["--first-edge", repr(first), "--line", repr(line), "--rest", repr(rest)]
+    return ["--first-edge", repr(first), "--line", repr(line), "--rest", repr(rest),
+            "--tail-after", repr(tail_after)]
 
 
 def loop_gain(frequency, gain, first_pole, second_pole):
@@ -109,9 +111,21 @@ def offset_run(folder, end=3e-6, offsets=OFFSETS, slope=0.0):
     return []
 
 
-def loop_run(folder, loops=((1e4, 100.0, 3e6),) * 3):
-    for mode, loop in zip(("low", "mid", "high"), loops):
+MODES = ("bottom", "low", "mid", "high", "top")
+LEVELS = {"bottom": 0.2, "low": 0.3, "mid": 2.5, "high": 4.7, "top": 4.8}
+
+
+def loop_dc_file(path, gain, level):
+    # transfer from a dc source between out and inn to out, inp held at level
+    write(path, ["transfer_function", "rest"], [gain / (1 + gain)], [1 / (1 + gain)])
+
+
+def loop_run(folder, loops=((1e4, 100.0, 3e6),) * 5, dc_gains=None):
+    if dc_gains is None:
+        dc_gains = [loop[0] for loop in loops]
+    for mode, loop, gain in zip(MODES, loops, dc_gains):
         loop_file(folder / f"loop_{mode}.dat", *loop)
+        loop_dc_file(folder / f"loop_dc_{mode}.dat", gain, LEVELS[mode])
     return []
 
 
@@ -142,3 +156,16 @@ def function_run(folder, residuals=(1e-3,) * 12, lines=None, first=1e-6, line=5e
         previous = residual
     write(folder / "function.dat", ["time", "v(dac)", "v(out)"], scale, dac, dac + offset)
     return ["--first-edge", repr(first), "--line", repr(line), "--lines", str(lines)]
+
+
+BOOST_LEVELS = {"bottom": 1e-12, "low": 2e-9, "mid": 5e-12, "high": 0.04e-6, "top": 0.3e-6}
+
+
+def boost_run(folder, boosts=BOOST_LEVELS, drivers=(9e-6, 9e-6), supply=14e-6, end=2e-6):
+    # the first microsecond still settles towards the rest values
+    scale = grid(end, points=2000)
+    settling = np.where(scale < end - 1e-6, 5.0, 1.0)
+    for mode, boost in boosts.items():
+        write(folder / f"boost_{mode}.dat", ["time", "i(vdd)", "boost", "ndrv", "pdrv"], scale,
+              -supply * settling, boost * settling, drivers[0] * settling, drivers[1] * settling)
+    return []

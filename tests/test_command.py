@@ -23,7 +23,8 @@ def test_folder_from_environment(tmp_path):
     result = command("settle", *options, folder=tmp_path)
     assert result.returncode == 0, result.stderr
     assert set(figures(result.stdout)) == {
-        "rise_us", "fall_us", "slew_rise_vus", "slew_fall_vus", "end_err_mv", "rest_change_pct"}
+        "rise_us", "fall_us", "slew_rise_vus", "slew_fall_vus", "end_err_mv", "rest_change_pct",
+        "tail_pct", "tail_rise_pct", "tail_fall_pct"}
 
 
 def test_option_overrides_environment(tmp_path):
@@ -35,10 +36,10 @@ def test_option_overrides_environment(tmp_path):
     assert figures(result.stdout)["iq_ua"] == pytest.approx(11.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("module", ["settle", "quiescent", "offset", "loop", "powerup", "function"])
+@pytest.mark.parametrize("module", ["settle", "quiescent", "offset", "loop", "powerup", "function", "boost"])
 def test_no_folder_fails(module):
     options = {
-        "settle": ["--first-edge", "2e-6", "--line", "1e-5", "--rest", "5e-6"],
+        "settle": ["--first-edge", "2e-6", "--line", "1e-5", "--rest", "5e-6", "--tail-after", "2.5e-6"],
         "quiescent": ["--from", "1e-6", "--to", "2e-6"],
         "powerup": ["--at", "2e-5"],
         "function": ["--first-edge", "1e-6", "--line", "5e-6", "--lines", "12"],

@@ -1,6 +1,6 @@
 import pytest
 
-from synthetic import function_run, loop_run, offset_run, powerup_run, quiescent_run, settle_run
+from synthetic import boost_run, function_run, loop_run, offset_run, powerup_run, quiescent_run, settle_run
 
 BENCHES = {
     "settle": (settle_run, "settle.dat"),
@@ -9,6 +9,7 @@ BENCHES = {
     "loop": (loop_run, "loop_high.dat"),
     "powerup": (powerup_run, "powerup.dat"),
     "function": (function_run, "function.dat"),
+    "boost": (boost_run, "boost_mid.dat"),
 }
 
 

@@ -56,6 +56,37 @@ def test_end_error_takes_worst_line(tmp_path, bench, order, residuals):
 
 
 @pytest.mark.parametrize("order", ["fall", "rise"])
+@pytest.mark.parametrize("residuals", [(1.5e-3, -3.5e-3), (-3.5e-3, 1.5e-3)])
+def test_tail_takes_worst_edge(tmp_path, bench, order, residuals):
+    # fast edges, so only the residual is left after 2.5 us
+    options = settle_run(tmp_path, order=order, taus=(0.1e-6, 0.15e-6), residuals=residuals)
+    result = bench("settle", tmp_path, *options)
+    assert result.status == 0, result.err
+    first, second = (100 * abs(value) / STEP for value in residuals)
+    rise, fall = (second, first) if order == "fall" else (first, second)
+    assert result.figures["tail_rise_pct"] == pytest.approx(rise, rel=1e-3)
+    assert result.figures["tail_fall_pct"] == pytest.approx(fall, rel=1e-3)
+    assert result.figures["tail_pct"] == pytest.approx(100 * 3.5e-3 / STEP, rel=1e-3)
+
+
+def test_tail_window_starts_late(tmp_path, bench):
+    # a slow edge still 1% off at 1 us and settled by 2.5 us
+    tau = 1e-6 / math.log(100)
+    options = settle_run(tmp_path, taus=(tau, tau), tail_after=1e-6 + DELAY)
+    early = bench("settle", tmp_path, *options).figures["tail_pct"]
+    options = settle_run(tmp_path, taus=(tau, tau))
+    late = bench("settle", tmp_path, *options).figures["tail_pct"]
+    assert early == pytest.approx(1.0, rel=0.01)
+    assert late < 0.01
+
+
+def test_tail_window_outside_line_fails(tmp_path, bench):
+    options = settle_run(tmp_path, tail_after=12e-6)
+    result = bench("settle", tmp_path, *options)
+    assert_failed(result, "--tail-after")
+
+
+@pytest.mark.parametrize("order", ["fall", "rise"])
 @pytest.mark.parametrize("currents, change", [((10e-6, 10.5e-6), 5.0), ((20e-6, 15e-6), 25.0)])
 def test_rest_change(tmp_path, bench, order, currents, change):
     options = settle_run(tmp_path, order=order, currents=currents)
@@ -100,7 +131,7 @@ def test_edges_must_be_one_rise_one_fall(tmp_path, bench, levels, message):
 
 def test_truncated_run_fails(tmp_path, bench):
     options = settle_run(tmp_path, rest=4e-6)
-    options[-1] = repr(5e-6)
+    options[options.index("--rest") + 1] = repr(5e-6)
     result = bench("settle", tmp_path, *options)
     assert_failed(result, "truncated")
 

@@ -1,0 +1,967 @@
+import os
+
+import klayout.db as db
+
+# gds layer, datatype
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+HVI = (75, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+LABEL = 5
+PIN = 16
+
+METALS = [LI, MET1, MET2, MET3, MET4]
+# cut above each metal level: layer, size, space, enclosure by both metals
+CUTS = {1: (VIA1, 0.15, 0.17, 0.085), 2: (VIA2, 0.2, 0.2, 0.085), 3: (VIA3, 0.2, 0.2, 0.09)}
+
+# every part keeps its shapes this far inside its box, so parts whose boxes abut are clean
+MARGIN = 0.2
+STRIP = 0.29
+ENDCAP = 0.13
+BAR_GAP = 0.35
+BAR = 0.33
+TAP_WIDTH = 0.29
+TAP_BAND = TAP_WIDTH + 2 * MARGIN
+WELL_ENCLOSURE = 0.15
+WELL_HALO = 1.0
+PASSIVE_HALO = 0.6
+
+
+class Part:
+    def __init__(self, box):
+        self.box = box
+        self.pins = {}
+
+    def add(self, net, box):
+        self.pins.setdefault(net, []).append(box)
+
+
+def shape(cell, layer, *corners):
+    box = corners[0] if len(corners) == 1 else db.DBox(*corners)
+    cell.shapes(cell.layout().layer(*layer)).insert(box)
+    return box
+
+
+def cuts(cell, layer, box, size, space, margin_x, margin_y):
+    nm = lambda value: int(round(value * 1000))
+    pitch, gap = nm(size + space), nm(space)
+    counts, starts = [], []
+    for low, high, margin in ((box.left, box.right, margin_x), (box.bottom, box.top, margin_y)):
+        first, last = nm(low + margin), nm(high - margin)
+        count = (last - first + gap) // pitch
+        if count < 1:
+            raise ValueError(f"no room for {layer} cuts in {box}")
+        counts.append(count)
+        starts.append(first + (last - first - count * pitch + gap) // 10 * 5)
+    index = cell.layout().layer(*layer)
+    side = nm(size)
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x, y = starts[0] + i * pitch, starts[1] + j * pitch
+            cell.shapes(index).insert(db.Box(x, y, x + side, y + side))
+
+
+def stack(cell, box, low, high):
+    for level in range(low, high + 1):
+        shape(cell, METALS[level], box)
+    for level in range(low, high):
+        layer, size, space, enclosure = CUTS[level]
+        cuts(cell, layer, box, size, space, enclosure, enclosure)
+    return box
+
+
+def strap(cell, rects, bottom, top):
+    band = shape(cell, MET2, min(r.left for r in rects), bottom, max(r.right for r in rects), top)
+    for rect in rects:
+        cuts(cell, VIA1, rect & band, 0.15, 0.17, 0.055, 0.085)
+    return band
+
+
+def pin(cell, net, box, layer=MET1):
+    shape(cell, (layer[0], PIN), box)
+    index = cell.layout().layer(layer[0], LABEL)
+    cell.shapes(index).insert(db.DText(net, box.center().x, box.center().y))
+
+
+def cover(cell):
+    shape(cell, HVI, cell.dbbox())
+
+
+def mos(cell, x, y, kind, w, l, strips, gates, below=(), reach=0.0):
+    if len(strips) != len(gates) + 1:
+        raise ValueError("a row needs one more strip than gates")
+    pitch = STRIP + l
+    low = BAR_GAP + BAR if any(net in below for net in gates) else ENDCAP
+    high = BAR_GAP + BAR if any(net not in below for net in gates) else ENDCAP
+    if reach and low > ENDCAP and high > ENDCAP:
+        raise ValueError("strips can reach out only on a side without gate bars")
+    down = reach if low == ENDCAP else 0.0
+    up = reach - down
+    x0, y0 = x + MARGIN, y + MARGIN + low + down
+    x1, y1 = x0 + len(gates) * pitch + STRIP, y0 + w
+    part = Part(db.DBox(x, y, x1 + MARGIN, y1 + high + up + MARGIN))
+
+    # diffusion and implant
+    shape(cell, DIFF, x0, y0, x1, y1)
+    shape(cell, NSDM if kind == "n" else PSDM, x, y0 - 0.125, part.box.right, y1 + 0.125)
+    shape(cell, HVI, part.box)
+
+    # source and drain strips
+    for i, net in enumerate(strips):
+        strip = db.DBox(x0 + i * pitch, y0, x0 + i * pitch + STRIP, y1)
+        cuts(cell, LICON, strip, 0.17, 0.17, 0.06, 0.08)
+        shape(cell, LI, strip.left + 0.06, y0, strip.right - 0.06, y1)
+        cuts(cell, MCON, strip, 0.17, 0.19, 0.06, 0.08)
+        part.add(net, shape(cell, MET1, strip.left, y0 - down, strip.right, y1 + up))
+
+    # gate fingers
+    for i, net in enumerate(gates):
+        left = x0 + STRIP + i * pitch
+        bottom = y0 - (low if net in below else ENDCAP)
+        top = y1 + (ENDCAP if net in below else high)
+        shape(cell, POLY, left, bottom, left + l, top)
+
+    # gate bars above or below the diffusion; a bar joins the runs of its net that no other bar on its side splits
+    for side in (False, True):
+        runs = []
+        for i, net in enumerate(gates):
+            if (net in below) != side:
+                continue
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = i
+            else:
+                runs.append([net, i, i])
+        for net, first, last in runs:
+            left, right = x0 + STRIP + first * pitch, x0 + STRIP + last * pitch + l
+            bottom = y0 - BAR_GAP - BAR if side else y1 + BAR_GAP
+            bar = shape(cell, POLY, left, bottom, right, bottom + BAR)
+            shape(cell, NPC, left, bottom - 0.02, right, bottom + BAR + 0.02)
+            cuts(cell, LICON, bar, 0.17, 0.17, 0.1, 0.08)
+            shape(cell, LI, bar)
+            cuts(cell, MCON, bar, 0.17, 0.19, 0.1, 0.08)
+            part.add(net, shape(cell, MET1, bar))
+    return part
+
+
+def tap(cell, x, y, length, kind, net, vertical=False):
+    part = Part(db.DBox(x, y, x + TAP_BAND, y + length) if vertical else db.DBox(x, y, x + length, y + TAP_BAND))
+    core = part.box.enlarged(-MARGIN, -MARGIN)
+    along, across = (0.0, 1.0) if vertical else (1.0, 0.0)
+    shape(cell, TAP, core)
+    shape(cell, NSDM if kind == "n" else PSDM, part.box)
+    shape(cell, HVI, part.box)
+    margins = lambda a, b: (a * along + b * across, b * along + a * across)
+    cuts(cell, LICON, core, 0.17, 0.17, *margins(0.12, 0.06))
+    shape(cell, LI, core.enlarged(*margins(-0.04, -0.06)))
+    cuts(cell, MCON, core, 0.17, 0.19, *margins(0.1, 0.06))
+    part.add(net, shape(cell, MET1, core))
+    return part
+
+
+def ring(cell, box, kind, net, sides="lrbt"):
+    grow = {side: TAP_BAND if side in sides else 0.0 for side in "lrbt"}
+    outer = db.DBox(box.left - grow["l"], box.bottom - grow["b"], box.right + grow["r"], box.top + grow["t"])
+    part = Part(outer)
+    strips = []
+    if "b" in sides:
+        strips.append(tap(cell, outer.left, outer.bottom, outer.width(), kind, net))
+    if "t" in sides:
+        strips.append(tap(cell, outer.left, box.top, outer.width(), kind, net))
+    for side, x in (("l", outer.left), ("r", box.right)):
+        if side in sides:
+            strip = tap(cell, x, box.bottom, box.height(), kind, net, vertical=True)
+            metal = strip.pins[net][0]
+
+            # join the corners in one ring of tap and met1
+            reach = db.DBox(metal.left, outer.bottom + MARGIN if "b" in sides else metal.bottom,
+                            metal.right, outer.top - MARGIN if "t" in sides else metal.top)
+            shape(cell, TAP, reach)
+            strip.pins[net] = [shape(cell, MET1, reach)]
+            strips.append(strip)
+    for strip in strips:
+        part.add(net, strip.pins[net][0])
+    return part
+
+
+def well(cell, box, net, sides="lrbt"):
+    taps = ring(cell, box, "n", net, sides)
+    nwell = shape(cell, NWELL, taps.box.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE))
+    part = Part(nwell.enlarged(WELL_HALO, WELL_HALO))
+    shape(cell, HVI, part.box)
+    part.pins = taps.pins
+    return part
+
+
+def cap(cell, x, y, w, l, top, bottom):
+    width = 1.0
+    left = x + PASSIVE_HALO
+    capm = db.DBox(left + width + 0.14, y + PASSIVE_HALO + 0.14, left + width + 0.14 + w, y + PASSIVE_HALO + 0.14 + l)
+    plate = shape(cell, MET3, left, capm.bottom - 0.14, capm.right + 0.14, capm.top + 0.14)
+    shape(cell, CAPM, capm)
+
+    # bottom plate down to met2 on its left strip
+    part = Part(db.DBox())
+    part.add(bottom, stack(cell, db.DBox(left, plate.bottom, left + width, plate.top), 2, 3))
+
+    # top plate on met4, brought down beside the plate; other met3 must stay 1.2 um from the plate
+    shape(cell, MET4, capm.enlarged(-0.2, -0.2))
+    cuts(cell, VIA3, capm, 0.2, 0.2, 0.3, 0.3)
+    middle = capm.center().y
+    landing = db.DBox(plate.right + 1.25, middle - width / 2, plate.right + 1.25 + width, middle + width / 2)
+    shape(cell, MET4, capm.right - 0.2, landing.bottom, landing.right, landing.top)
+    part.add(top, stack(cell, landing, 2, 4))
+    part.box = db.DBox(x, y, landing.right + PASSIVE_HALO, plate.top + PASSIVE_HALO)
+    return part
+
+
+def res(cell, x, y, l, a, b):
+    head = 2.08
+    left, bottom = x + PASSIVE_HALO, y + PASSIVE_HALO
+    poly = shape(cell, POLY, left, bottom, left + 0.69, bottom + l + 2 * head)
+    body = shape(cell, POLYRES, left, bottom + head, left + 0.69, bottom + head + l)
+    shape(cell, RPM, poly.enlarged(0.29, 0.2))
+    shape(cell, PSDM, poly.enlarged(0.29, 0.2))
+    shape(cell, NPC, poly.enlarged(0.095, 0.095))
+    part = Part(poly.enlarged(PASSIVE_HALO, PASSIVE_HALO))
+
+    # ends take one 0.19 x 2.0 contact each
+    middle = poly.center().x
+    for net, start in ((a, body.bottom - 2.0), (b, body.top)):
+        shape(cell, LICON, middle - 0.095, start, middle + 0.095, start + 2.0)
+        shape(cell, LI, left, start - 0.08, left + 0.69, start + 2.08)
+        metal = shape(cell, MET1, left + 0.05, start - 0.05, left + 0.64, start + 2.05)
+        cuts(cell, MCON, metal, 0.17, 0.19, 0.03, 0.06)
+        part.add(net, metal)
+    return part
+
+
+COLUMN_BAND = 0.34
+COLUMN_BAND_PITCH = 0.48
+COLUMN_TRACK = 0.3
+COLUMN_TRACK_PITCH = 0.6
+COLUMN_PIN = 0.6
+COLUMN_SUPPLY_PIN = 2.0
+COLUMN_PIN_SPACE = 1.0
+COLUMN_PIN_HEIGHT = 1.2
+COLUMN_PIN_CLEARANCE = 1.0
+WELL_OFFSET = TAP_BAND + WELL_ENCLOSURE + WELL_HALO
+
+
+def span(fingers, l):
+    return 2 * MARGIN + (fingers + 1) * STRIP + fingers * l
+
+
+def strips(part, net):
+    return [rect for rect in part.pins[net] if abs(rect.height() - BAR) > 1e-6]
+
+
+def bars(part, net):
+    return [rect for rect in part.pins[net] if abs(rect.height() - BAR) < 1e-6]
+
+
+def slot(part, net, index):
+    bottom = strips(part, net)[0].bottom + index * COLUMN_BAND_PITCH
+    return bottom, bottom + COLUMN_BAND
+
+
+def diode(cell, part, net):
+    bar = bars(part, net)[0]
+    for strip in strips(part, net):
+        shape(cell, MET1, strip.left, strip.top - 0.3, strip.right, bar.bottom + 0.1)
+
+
+def shorted(cell, part, net):
+    # end dummies: gate bar joined to both strips of its finger
+    lines, heads = strips(part, net), bars(part, net)
+    for pair, bar in ((lines[:2], heads[0]), (lines[-2:], heads[-1])):
+        shape(cell, MET1, pair[0].left, pair[0].top - 0.3, pair[1].right, bar.top)
+
+
+class Column:
+    def __init__(self, cell, x, nets, fan, internal=()):
+        self.cell = cell
+        self.fan = fan
+        self.internal = internal
+        self.tracks = {net: (x + i * COLUMN_TRACK_PITCH, x + i * COLUMN_TRACK_PITCH + COLUMN_TRACK) for i, net in enumerate(nets)}
+        self.right = x + (len(nets) - 1) * COLUMN_TRACK_PITCH + COLUMN_TRACK
+        self.reach = {}
+        self.highest = -1e9
+
+    def hook(self, net, rects, bottom, top):
+        left, right = self.tracks[net]
+        strap(self.cell, rects + [db.DBox(left, bottom, right, top)], bottom, top)
+        self.reach.setdefault(net, []).extend([bottom, top])
+        self.highest = max(self.highest, top)
+
+    def strap(self, part, net, index, extra=()):
+        self.hook(net, strips(part, net) + list(extra), *slot(part, net, index))
+
+    def bar(self, part, net):
+        heads = bars(part, net)
+        self.hook(net, heads, heads[0].bottom, heads[0].top)
+
+    def finish(self, base):
+        for net in self.internal:
+            left, right = self.tracks[net]
+            shape(self.cell, MET1, left, min(self.reach[net]), right, max(self.reach[net]))
+
+        # pins spread out from the column, the farthest one on the lowest jog
+        nets = [net for net in self.tracks if net not in self.internal]
+        if self.fan == "left":
+            nets.reverse()
+            x = self.tracks[nets[0]][1]
+        else:
+            x = self.tracks[nets[0]][0]
+        places = {}
+        for net in nets:
+            width = COLUMN_SUPPLY_PIN if net in ("vdd", "vss") else COLUMN_PIN
+            places[net] = (x - width, x) if self.fan == "left" else (x, x + width)
+            x += (-1 if self.fan == "left" else 1) * (width + COLUMN_PIN_SPACE)
+        top = base + (len(nets) - 1) * COLUMN_BAND_PITCH + COLUMN_BAND + COLUMN_PIN_CLEARANCE + COLUMN_PIN_HEIGHT
+        pins = {}
+        for level, net in enumerate(reversed(nets)):
+            left, right = self.tracks[net]
+            bottom = base + level * COLUMN_BAND_PITCH
+            shape(self.cell, MET1, left, min(self.reach[net]), right, bottom + COLUMN_BAND)
+            stub = places[net]
+            strap(self.cell, [db.DBox(left, bottom, right, bottom + COLUMN_BAND)], bottom, bottom + COLUMN_BAND)
+            shape(self.cell, MET2, min(left, stub[0]), bottom, max(right, stub[1]), bottom + COLUMN_BAND)
+            pins[net] = [shape(self.cell, MET2, stub[0], bottom, stub[1], top)]
+        return pins, top
+
+
+def draw_input(cell, x0, y0):
+    pair = span(10, 5)
+    tail = span(2, 20)
+    width = pair + 2 * WELL_OFFSET
+    middle = x0 + width / 2
+
+    # n tail, steering and n pair
+    y = y0 + TAP_BAND
+    ntail = []
+    for _ in range(2):
+        ntail.append(mos(cell, middle - tail / 2, y, "n", 1, 20, ["vss", "tn", "vss"], ["vbn", "vbn"]))
+        y = ntail[-1].box.top
+    steer = mos(cell, middle - tail / 2, y, "n", 1, 20, ["fa", "tn", "fb"], ["vsteer", "vsteer"], reach=0.5)
+    npair = mos(cell, middle - pair / 2, steer.box.top, "n", 5, 5,
+                ["tn", "tn", "fb", "tn", "fa", "tn", "fa", "tn", "fb", "tn", "tn"],
+                ["tn", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "tn"], below=("inp",))
+    shorted(cell, npair, "tn")
+    nring = ring(cell, npair.box + ntail[0].box + steer.box, "p", "vss")
+
+    # p pair in its own well
+    ppair = mos(cell, middle - pair / 2, nring.box.top + WELL_OFFSET, "p", 10, 5,
+                ["tp", "tp", "fd", "tp", "fc", "tp", "fc", "tp", "fd", "tp", "tp"],
+                ["tp", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "tp"], below=("inp",))
+    shorted(cell, ppair, "tp")
+    pwell = well(cell, ppair.box, "tp")
+
+    # p tail in a vdd well
+    y = pwell.box.top + WELL_OFFSET
+    ptail = []
+    for _ in range(2):
+        ptail.append(mos(cell, middle - tail / 2, y, "p", 1, 20, ["vdd", "tp", "vdd"], ["vbp", "vbp"]))
+        y = ptail[-1].box.top
+    vwell = well(cell, ptail[0].box + ptail[1].box, "vdd")
+
+    # wiring column on the right
+    column = Column(cell, x0 + width + 0.3,
+                    ["vbn", "vsteer", "vbp", "inp", "inn", "fd", "fc", "vss", "vdd", "tp", "tn", "fb", "fa"], "left")
+    for index, row in enumerate(ntail):
+        column.strap(row, "vss", 0, nring.pins["vss"][3:] if index == 0 else ())
+        column.strap(row, "tn", 1)
+        column.bar(row, "vbn")
+    for index, net in enumerate(["fa", "tn", "fb"]):
+        column.strap(steer, net, index)
+    column.bar(steer, "vsteer")
+    for index, net in enumerate(["tn", "fa", "fb"]):
+        column.strap(npair, net, index)
+    column.bar(npair, "inp")
+    column.bar(npair, "inn")
+    column.strap(ppair, "tp", 0, pwell.pins["tp"][3:])
+    column.strap(ppair, "fc", 1)
+    column.strap(ppair, "fd", 2)
+    column.bar(ppair, "inp")
+    column.bar(ppair, "inn")
+    for index, row in enumerate(ptail):
+        column.strap(row, "vdd", 0, vwell.pins["vdd"][3:] if index == 0 else ())
+        column.strap(row, "tp", 1)
+        column.bar(row, "vbp")
+
+    pins, top = column.finish(column.highest + 0.3)
+    part = Part(db.DBox(x0, y0, column.right + 0.5, top))
+    part.pins = pins
+    return part
+
+
+def draw_boost(cell, x0, y0):
+    column = Column(cell, x0 + 0.5,
+                    ["fb", "fa", "tn", "tp", "vss", "vdd", "ru", "rd", "psrc", "nsrc",
+                     "vsubn", "vsubp", "vlimn", "vlimp", "nx"], "right", internal=("nx",))
+    mirror = span(10, 2)
+    width = mirror + 2 * WELL_OFFSET
+    middle = column.right + 0.3 + width / 2
+
+    # n limiter, subtraction and n mirror row
+    y = y0 + TAP_BAND
+    nlimit = mos(cell, middle - span(2, 1) / 2, y, "n", 1, 1, ["vss", "nsrc", "vss"], ["vlimn", "vlimn"])
+    y = nlimit.box.top
+    nsub = []
+    for _ in range(2):
+        nsub.append(mos(cell, middle - span(1, 20) / 2, y, "n", 1, 20, ["vss", "ru"], ["vsubn"]))
+        y = nsub[-1].box.top
+    nrow = mos(cell, middle - span(8, 2) / 2, y, "n", 1, 2,
+               ["vss", "ru", "vss", "rd", "vss", "nx", "vss", "tn", "vss"], ["ru"] * 4 + ["nx"] * 4, reach=0.8)
+    diode(cell, nrow, "ru")
+    diode(cell, nrow, "nx")
+    nring = ring(cell, nlimit.box + nsub[0].box + nrow.box, "p", "vss")
+
+    # p mirror row, subtraction and limiter in one vdd well
+    y = nring.box.top + WELL_OFFSET
+    prow = mos(cell, middle - mirror / 2, y, "p", 2, 2,
+               ["vdd", "tp", "vdd", "fa", "vdd", "rd", "vdd", "fb", "vdd", "nx", "vdd"], ["rd"] * 10, reach=0.3)
+    diode(cell, prow, "rd")
+    y = prow.box.top
+    psub = []
+    for _ in range(2):
+        psub.append(mos(cell, middle - span(1, 20) / 2, y, "p", 1, 20, ["vdd", "rd"], ["vsubp"]))
+        y = psub[-1].box.top
+    plimit = mos(cell, middle - span(3, 1) / 2, y, "p", 1, 1, ["vdd", "psrc", "vdd", "psrc"], ["vlimp"] * 3)
+    vwell = well(cell, prow.box + psub[0].box + plimit.box, "vdd")
+
+    # straps into the column
+    column.strap(nlimit, "vss", 0, nring.pins["vss"][2:3])
+    column.strap(nlimit, "nsrc", 1)
+    column.bar(nlimit, "vlimn")
+    for row in nsub:
+        column.strap(row, "vss", 0)
+        column.strap(row, "ru", 1)
+        column.bar(row, "vsubn")
+    for index, net in enumerate(["vss", "rd", "nx", "tn"]):
+        column.strap(nrow, net, index)
+    column.bar(nrow, "ru")
+    column.strap(prow, "vdd", 0, vwell.pins["vdd"][2:3])
+    for index, net in enumerate(["tp", "fa", "fb", "nx"]):
+        column.strap(prow, net, index + 1)
+    column.bar(prow, "rd")
+    for row in psub:
+        column.strap(row, "vdd", 0)
+        column.strap(row, "rd", 1)
+        column.bar(row, "vsubp")
+    column.strap(plimit, "vdd", 0)
+    column.strap(plimit, "psrc", 1)
+    column.bar(plimit, "vlimp")
+
+    pins, top = column.finish(column.highest + 0.3)
+    part = Part(db.DBox(x0, y0, vwell.box.right, top))
+    part.pins = pins
+    return part
+
+
+def via(cell, box):
+    # the long side of the overlap takes the wider enclosure
+    if box.width() >= box.height():
+        cuts(cell, VIA1, box, 0.15, 0.17, 0.085, 0.055)
+    else:
+        cuts(cell, VIA1, box, 0.15, 0.17, 0.055, 0.085)
+
+
+def draw_output(cell, x0, y0):
+    top = y0 + 52.0
+    left = x0 + 14.1
+    channel = {net: x0 + 3.2 + 1.6 * i for i, net in enumerate(["pd", "nsrc", "rd", "vabn", "vabp", "pu"])}
+    pins = {}
+    for net, x in channel.items():
+        pins[net] = (x, x + 0.6)
+
+    # nmos driver, two rows of 20 around a shared strap zone
+    strips = ["vss", "out"] * 10 + ["vss"]
+    lower = mos(cell, left + 1.98, y0 + TAP_BAND, "n", 1, 1, strips, ["pd"] * 20, below=("pd",), reach=2.2)
+    upper = mos(cell, lower.box.left, lower.box.top, "n", 1, 1, strips, ["pd"] * 20, reach=2.2)
+    sense = mos(cell, left, upper.box.top - 2.21, "n", 1, 1, ["nsrc", "rd"], ["pd"])
+    columns = {}
+    for net in ("vss", "out"):
+        columns[net] = []
+        for low, high in zip(lower.pins[net], upper.pins[net]):
+            shape(cell, MET1, low.left, low.top, low.right, high.bottom)
+            columns[net].append(db.DBox(low.left, low.bottom, low.right, high.top))
+    zone = (lower.pins["vss"][0].top - 2.2, upper.pins["vss"][0].bottom + 2.2)
+    ground = strap(cell, columns["vss"], zone[0] + 0.1, zone[0] + 2.1)
+    shape(cell, MET2, x0 + 0.2, ground.bottom, ground.left, ground.top)
+    output = strap(cell, columns["out"], zone[1] - 2.1, zone[1] - 0.1)
+
+    # nmos gates joined on a rail left of the sense finger
+    bottom_bar, top_bar, sense_bar = lower.pins["pd"][0], upper.pins["pd"][0], sense.pins["pd"][0]
+    rail = left - 0.9
+    shape(cell, MET1, rail, bottom_bar.bottom, bottom_bar.left, bottom_bar.top)
+    shape(cell, MET1, rail, bottom_bar.bottom, rail + 0.5, sense_bar.top)
+    shape(cell, MET1, sense_bar.right, sense_bar.bottom, top_bar.left, sense_bar.top)
+    shape(cell, MET1, channel["pd"], sense_bar.bottom, sense_bar.left, sense_bar.top)
+    via(cell, db.DBox(channel["pd"], sense_bar.bottom, channel["pd"] + 0.6, sense_bar.top))
+    shape(cell, MET2, channel["pd"], sense_bar.bottom, channel["pd"] + 0.6, top)
+
+    # nmos sense out to the channel
+    for net, lift in (("nsrc", 0.3), ("rd", 1.1)):
+        strip = sense.pins[net][0]
+        hop = upper.box.top + lift
+        strap(cell, [strip], strip.bottom + 0.25, strip.top - 0.25)
+        shape(cell, MET2, strip.left, strip.bottom + 0.25, strip.right, hop + 0.4)
+        via(cell, db.DBox(strip.left, hop, strip.right, hop + 0.4))
+        shape(cell, MET1, channel[net], hop, strip.right, hop + 0.4)
+        via(cell, db.DBox(channel[net], hop, channel[net] + 0.6, hop + 0.4))
+        shape(cell, MET2, channel[net], hop, channel[net] + 0.6, top)
+
+    # class-ab pair between the driver rows
+    middle = upper.box.top
+    nab = mos(cell, left + 3.0, middle + 2.0, "n", 2, 1, ["pd", "pu"], ["vabn"])
+    pab = mos(cell, left + 6.84, middle + 1.84, "p", 4, 1, ["pd", "pu"], ["vabp"])
+    pab_well = well(cell, pab.box, "pu")
+    well_bottom, well_top, well_left = pab_well.pins["pu"][:3]
+
+    strip = nab.pins["pd"][0]
+    shape(cell, MET1, strip.left, top_bar.bottom, strip.right, strip.bottom)
+    strip = nab.pins["pu"][0]
+    shape(cell, MET1, strip.left, middle + 1.6, strip.right, strip.bottom)
+    shape(cell, MET1, strip.left, middle + 1.6, well_left.right, middle + 2.0)
+    bar = nab.pins["vabn"][0]
+    shape(cell, MET1, channel["vabn"], bar.bottom, bar.left, bar.top)
+    via(cell, db.DBox(channel["vabn"], bar.bottom, channel["vabn"] + 0.6, bar.top))
+    shape(cell, MET2, channel["vabn"], bar.bottom, channel["vabn"] + 0.6, top)
+
+    strip = pab.pins["pu"][0]
+    shape(cell, MET1, strip.left, well_bottom.bottom, strip.right, strip.bottom)
+    strip = pab.pins["pd"][0]
+    strap(cell, [strip], strip.bottom + 0.1, strip.bottom + 0.5)
+    shape(cell, MET2, strip.left, top_bar.bottom, strip.right, strip.bottom + 0.5)
+    via(cell, db.DBox(strip.left, top_bar.bottom, strip.right, top_bar.top))
+    bar = pab.pins["vabp"][0]
+    via(cell, bar)
+    shape(cell, MET2, channel["vabp"], bar.bottom, bar.right, bar.top)
+    shape(cell, MET2, channel["vabp"], bar.bottom, channel["vabp"] + 0.6, top)
+    via(cell, db.DBox(well_top.left, well_top.bottom, well_top.left + 1.0, well_top.top))
+    shape(cell, MET2, channel["pu"], well_top.bottom - 0.1, well_top.left + 1.0, well_top.top + 0.1)
+    shape(cell, MET2, channel["pu"], well_top.bottom - 0.1, channel["pu"] + 0.6, top)
+
+    # pmos driver and sense finger in one well
+    y = pab_well.box.top + WELL_HALO + WELL_ENCLOSURE + TAP_BAND
+    strips = ["vdd", "out"] * 20 + ["vdd"]
+    psense = mos(cell, left, y, "p", 2, 1, ["psrc", "ru"], ["pu"], below=("pu",), reach=4.7)
+    pdrv = mos(cell, psense.box.right, y, "p", 2, 1, strips, ["pu"] * 40, below=("pu",), reach=4.7)
+    vdd_well = well(cell, psense.box + pdrv.box, "vdd")
+    ring_top = vdd_well.pins["vdd"][1]
+    zone = pdrv.pins["vdd"][0].top - 4.7
+    drains = strap(cell, pdrv.pins["out"], zone + 0.1, zone + 2.1)
+    sources = strap(cell, pdrv.pins["vdd"], zone + 2.6, zone + 4.6)
+    supply = shape(cell, MET2, x0 + 24.0, sources.bottom, x0 + 26.4, top)
+    via(cell, supply & ring_top)
+    pins["vdd"] = (supply.left, supply.right)
+
+    sense_bar, drive_bar = psense.pins["pu"][0], pdrv.pins["pu"][0]
+    shape(cell, MET1, sense_bar.right, sense_bar.bottom, drive_bar.left, sense_bar.top)
+    via(cell, sense_bar)
+    shape(cell, MET2, channel["pu"], sense_bar.bottom, sense_bar.right, sense_bar.top)
+
+    for net, shift in (("psrc", -0.31), ("ru", 0.0)):
+        strip = psense.pins[net][0]
+        via(cell, db.DBox(strip.left, strip.top - 0.5, strip.right, strip.top))
+        shape(cell, MET2, strip.left, strip.top - 0.5, strip.right, ring_top.top + 0.3)
+        shape(cell, MET2, strip.left + shift, ring_top.top + 0.3, strip.left + shift + 0.6, top)
+        pins[net] = (strip.left + shift, strip.left + shift + 0.6)
+
+    # output trunk
+    trunk = shape(cell, MET2, vdd_well.box.right + 0.2, output.bottom, vdd_well.box.right + 2.7, top)
+    shape(cell, MET2, output.left, output.bottom, trunk.left, output.top)
+    shape(cell, MET2, drains.left, drains.bottom, trunk.left, drains.top)
+    pins["out"] = (trunk.left, trunk.right)
+
+    # lead resistors and miller capacitors; the resistor implants need 0.84 um between them
+    rzt = res(cell, trunk.right + 0.2, y0 + TAP_BAND, 45, "czt", "out")
+    rzb = res(cell, rzt.box.right + 0.3, y0 + TAP_BAND, 45, "czb", "out")
+    ccb = cap(cell, rzb.box.right, y0 + TAP_BAND, 22, 22, "fd", "czb")
+    cct = cap(cell, rzb.box.right, ccb.box.top, 22, 22, "fb", "czt")
+
+    end = rzt.pins["out"][0]
+    shape(cell, MET1, trunk.left, end.bottom, rzb.pins["out"][0].right, end.top)
+    via(cell, db.DBox(trunk.left, end.bottom, trunk.right, end.top))
+
+    end, plate = rzb.pins["czb"][0], ccb.pins["czb"][0]
+    shape(cell, MET1, end.left, end.bottom, plate.right, end.top)
+    via(cell, db.DBox(plate.left, end.bottom, plate.right, end.top))
+
+    # czt crosses over the czb end, then climbs beside the lower plate
+    end, plate = rzt.pins["czt"][0], cct.pins["czt"][0]
+    column = rzb.box.right - 0.45
+    via(cell, db.DBox(end.left, end.bottom + 0.6, end.right, end.bottom + 1.4))
+    shape(cell, MET2, end.left, end.bottom + 0.6, column + 0.5, end.bottom + 1.4)
+    shape(cell, MET2, column, end.bottom + 0.6, column + 0.5, plate.bottom + 1.3)
+    shape(cell, MET2, column, plate.bottom + 0.3, plate.right, plate.bottom + 1.3)
+
+    landing = cct.pins["fb"][0]
+    shape(cell, MET2, landing.left, landing.bottom, landing.right, top)
+    pins["fb"] = (landing.left, landing.right)
+    landing = ccb.pins["fd"][0]
+    shape(cell, MET2, landing.left, landing.bottom, landing.right + 1.6, landing.top)
+    shape(cell, MET2, landing.right + 1.0, landing.bottom, landing.right + 1.6, top)
+    pins["fd"] = (landing.right + 1.0, landing.right + 1.6)
+
+    # substrate ring and ground trunk
+    right = landing.right + 1.8 + TAP_BAND
+    sub = ring(cell, db.DBox(x0 + TAP_BAND, y0 + TAP_BAND, right - TAP_BAND, top - TAP_BAND), "p", "vss")
+    ground = shape(cell, MET2, x0 + 0.2, y0 + 0.2, x0 + 2.2, top)
+    via(cell, ground & sub.pins["vss"][2])
+    pins["vss"] = (ground.left, ground.right)
+
+    part = Part(db.DBox(x0, y0, right, top))
+    for net, (low, high) in pins.items():
+        part.add(net, db.DBox(low, top - 1.0, high, top))
+    return part
+
+
+ROW_TRACK = 0.5
+ROW_BAND = 0.32
+PIN_WIDTH = 0.6
+PIN_PITCH = 1.6
+INNER_WIDTH = 0.3
+INNER_PITCH = 0.8
+LIFT = 0.09
+RAIL = 2.0
+SUPPLIES = ("vdd", "vss")
+EDGE = 2.0
+
+
+def runs(gates):
+    result = []
+    for i, net in enumerate(gates):
+        if result and result[-1][0] == net:
+            result[-1][2] = i
+        else:
+            result.append([net, i, i])
+    return result
+
+
+def diodes(strips, gates):
+    # strips whose every neighbouring finger has their own net, so they can rise into the bar
+    return [i for i, net in enumerate(strips) if all(gates[j] == net for j in (i - 1, i) if 0 <= j < len(gates))]
+
+
+def open_runs(strips, gates):
+    tied = diodes(strips, gates)
+    return [(net, first, last) for net, first, last in runs(gates)
+            if not any(strips[i] == net and (first <= i - 1 <= last or first <= i <= last) for i in tied)]
+
+
+def terminals(devices):
+    bottom, top = {}, {}
+    for w, l, strips, gates in devices:
+        for net in strips:
+            if net not in SUPPLIES:
+                bottom[net] = bottom.get(net, 0) + 1
+        for net, first, last in open_runs(strips, gates):
+            top[net] = top.get(net, 0) + 1
+    return bottom, top
+
+
+def row_width(devices):
+    return sum(2 * MARGIN + len(strips) * STRIP + len(gates) * l for w, l, strips, gates in devices)
+
+
+class Block:
+    def __init__(self, cell, x0, y0, ports, rows):
+        self.cell, self.x0, self.y0 = cell, x0, y0
+        self.ports = [net for net in ports if net not in SUPPLIES]
+        self.spans = {}
+        self.levels = []
+
+        # nets seen in more than one channel get a riser too
+        seen = {}
+        for devices in rows:
+            for channel in terminals(devices):
+                for net in channel:
+                    seen[net] = seen.get(net, 0) + 1
+        inner = [net for net in seen if seen[net] > 1 and net not in self.ports]
+
+        # riser column at the left, pins under it
+        self.risers = {}
+        x = x0 + MARGIN
+        for net in self.ports:
+            self.risers[net] = (x, PIN_WIDTH)
+            x += PIN_PITCH
+        edge = x - PIN_PITCH + PIN_WIDTH
+        x = edge + 0.5
+        for net in inner:
+            self.risers[net] = (x, INNER_WIDTH)
+            x += INNER_PITCH
+        self.rail = max(x - INNER_PITCH + INNER_WIDTH + 0.5, edge + 1.0)
+        self.left = self.rail + RAIL + 0.5
+
+    def band(self, net, rects, y):
+        if len(rects) < 2 and net not in self.risers:
+            return
+        if net in self.risers:
+            x, width = self.risers[net]
+            rects = rects + [db.DBox(x, y, x + width, y + ROW_BAND)]
+            low, high = self.spans.get(net, (y, y + ROW_BAND))
+            self.spans[net] = (min(low, y), max(high, y + ROW_BAND))
+        strap(self.cell, rects, y, y + ROW_BAND)
+        self.levels.append(y)
+
+    def free(self, y):
+        return all(abs(y - level) > ROW_BAND + 0.15 for level in self.levels)
+
+    def bottom(self, devices):
+        counts = terminals(devices)[0]
+        return [net for net in counts if counts[net] > 1 or net in self.risers]
+
+    def rows(self, x, y, kind, supply, rows, tap_top, width):
+        cell = self.cell
+        taps = []
+        for index, devices in enumerate(rows):
+            bottom = self.bottom(devices)
+            reach = len(bottom) * ROW_TRACK
+            base = y + MARGIN + ENDCAP
+            strips_by_net, tabs, row_top, left = {}, [], y, x
+            for w, l, strips, gates in devices:
+                part = mos(cell, left, y, kind, w, l, strips, gates, reach=reach)
+                row_top = max(row_top, part.box.top)
+                pitch = STRIP + l
+                tied = diodes(strips, gates)
+                for i, net in enumerate(strips):
+                    strip = db.DBox(left + MARGIN + i * pitch, base, left + MARGIN + i * pitch + STRIP, base + reach + w)
+                    strips_by_net.setdefault(net, []).append(strip)
+                    if net == supply:
+                        shape(cell, MET1, strip.left, tap_top - 0.1, strip.right, strip.bottom + 0.1)
+                    if i in tied:
+                        shape(cell, MET1, strip.left, strip.top - 0.1, strip.right, strip.top + BAR_GAP + BAR)
+                for net, first, last in open_runs(strips, gates):
+                    middle = left + MARGIN + STRIP + ((first + last) * pitch + l) / 2
+                    tabs.append((net, middle, base + reach + w + BAR_GAP))
+                left = part.box.right
+
+            # bands below the diffusion, then above the bars
+            for k, net in enumerate(bottom):
+                self.band(net, strips_by_net[net], base + LIFT + k * ROW_TRACK)
+            nets = list(dict.fromkeys(net for net, middle, bar in tabs))
+            for k, net in enumerate(nets):
+                level = row_top + LIFT + k * ROW_TRACK
+                rects = [shape(cell, MET1, middle - STRIP / 2, bar, middle + STRIP / 2, level + ROW_BAND)
+                         for other, middle, bar in tabs if other == net]
+                self.band(net, rects, level)
+            y = row_top + (len(nets) * ROW_TRACK + 0.1 if nets else 0.0)
+
+            # tap band between rows
+            if index < len(rows) - 1:
+                band = tap(cell, x, y, width, "p" if kind == "n" else "n", supply)
+                taps.append(band.pins[supply][0])
+                tap_top = band.pins[supply][0].top
+                y = band.box.top
+        return y, taps
+
+    def substrate(self, rows):
+        cell, x, y0 = self.cell, self.left, self.y0
+        width = max(row_width(devices) for devices in rows)
+        first = tap(cell, x, y0 + MARGIN, width, "p", "vss")
+        metal = first.pins["vss"][0]
+        top, taps = self.rows(x, y0 + EDGE + 0.01 - MARGIN - ENDCAP - LIFT, "n", "vss", rows, metal.top, width)
+        last = tap(cell, x, top, width, "p", "vss")
+        side = tap(cell, x + width, y0 + MARGIN, last.box.top - y0 - MARGIN, "p", "vss", vertical=True).pins["vss"][0]
+        for strip in [metal] + taps + [last.pins["vss"][0]]:
+            shape(cell, MET1, strip.right - 0.1, strip.bottom, side.right, strip.top)
+        self.vss = metal
+        return db.DBox(x, y0, side.right + 2 * MARGIN, last.box.top)
+
+    def nwell(self, x, y, net, rows, fit=False):
+        cell = self.cell
+        width = max(row_width(devices) for devices in rows)
+        offset = TAP_BAND + WELL_ENCLOSURE + WELL_HALO
+
+        # slide up until the first row's bands pass between those drawn before
+        count = len(self.bottom(rows[0]))
+        while fit and not all(self.free(y + offset + MARGIN + ENDCAP + LIFT + k * ROW_TRACK) for k in range(count)):
+            y += 0.01
+        top, taps = self.rows(x + offset, y + offset, "p", net, rows, y + offset - MARGIN, width)
+        box = db.DBox(x + offset, y + offset, x + offset + width, top)
+        part = well(cell, box, net)
+        bottom, top, left, right = part.pins[net]
+        for strip in taps:
+            shape(cell, MET1, left.left, strip.bottom, strip.left + 0.1, strip.top)
+            shape(cell, MET1, strip.right - 0.1, strip.bottom, right.right, strip.top)
+        return part, bottom
+
+    def finish(self, boxes, ring):
+        cell = self.cell
+        box = db.DBox(self.x0, self.y0, max(b.right for b in boxes), max(b.top for b in boxes))
+        part = Part(box)
+
+        # risers and their pins
+        for net, (x, width) in self.risers.items():
+            low, high = self.spans[net]
+            if net in self.ports:
+                low = self.y0 + MARGIN
+                pad = shape(cell, MET2, x, self.y0, x + width, self.y0 + 1.0)
+                cuts(cell, VIA1, db.DBox(x, low, x + width, pad.top), 0.15, 0.17, 0.055, 0.085)
+                part.add(net, pad)
+            shape(cell, MET1, x, low, x + width, high)
+
+        # supply rails
+        rail = shape(cell, MET1, self.rail, self.y0 + MARGIN, self.rail + RAIL, ring.top)
+        shape(cell, MET1, rail.left, ring.bottom, ring.left + 0.1, ring.top)
+        pad = shape(cell, MET2, rail.left, self.y0, rail.right, self.y0 + 1.0)
+        cuts(cell, VIA1, db.DBox(rail.left, rail.bottom, rail.right, pad.top), 0.15, 0.17, 0.055, 0.085)
+        part.add("vdd", pad)
+        left = self.vss.left + 1.0
+        pad = shape(cell, MET2, left, self.y0, left + RAIL, self.y0 + 1.0)
+        cuts(cell, VIA1, pad & self.vss, 0.15, 0.17, 0.085, 0.055)
+        part.add("vss", pad)
+        return part
+
+
+def draw_bias(cell, x0, y0):
+    # every single mirror finger has its source on the left
+    nmos = [
+        [(1, 20, ["vss", "iref", "vss", "iref", "vss", "vbp"], ["iref"] * 5)],
+        [(1.5, 20, ["vss", "nswitch"], ["iref"]), (1, 20, ["vss", "vlimp"], ["iref"]), (1, 20, ["vss", "vbn"], ["vbn"]),
+         (1, 20, ["vss", "vcp"], ["vbn"]), (1, 20, ["vss", "vabp"], ["vbn"])],
+        [(0.5, 20, ["vss", "vcn"], ["vcn"]), (0.42, 20, ["small", "npull", "vss"], ["iref"] * 2),
+         (1, 0.5, ["smallb", "vss"], ["small"]), (2, 1, ["vabn", "nabrep"], ["vabn"]),
+         (1, 1, ["nabrep", "vss"], ["nabrep"])],
+    ]
+    pmos = [
+        [(1, 20, ["vdd", net], ["vbp"]) for net in ("vbp", "vbn", "vcn", "vabn")],
+        [(1, 20, ["vdd", "vlimp"], ["vlimp"]), (1, 16, ["vdd", "vcp"], ["vcp"]),
+         (1, 0.5, ["vdd", "smallb"], ["small"]), (2, 0.5, ["vbp", "nswitch"], ["smallb"]),
+         (2, 1, ["vdd", "pabrep"], ["pabrep"])],
+    ]
+    control = [[(2, 1, ["pabrep", "vabp", "pabrep"], ["vabp"] * 2)]]
+    ports = ["iref", "small", "vbn", "vbp", "vcn", "vcp", "vabp", "vabn", "vlimp", "vdd", "vss"]
+    block = Block(cell, x0, y0, ports, nmos + pmos + control)
+
+    # nmos ladder, vdd well above it, the replica's own well beside that
+    substrate = block.substrate(nmos)
+    upper, ring = block.nwell(block.left, substrate.top, "vdd", pmos)
+    replica, _ = block.nwell(upper.box.right, substrate.top, "pabrep", control, fit=True)
+    return block.finish([substrate, upper.box, replica.box], ring)
+
+
+def draw_summing(cell, x0, y0, mirror=(4, 12)):
+    # mirror (w, l) per device, drawn as two fingers each in ABBA
+    half, length = mirror[0] / 2, mirror[1]
+    dummy = lambda w, l, net: (w, l, [net, net], [net])
+    nmos = [
+        [dummy(2, 1, "vss"), (2, 1, ["nm", "fc", "nm", "fc", "nm"], ["vcn"] * 4),
+         (2, 1, ["pd", "fd", "pd", "fd", "pd"], ["vcn"] * 4), dummy(2, 1, "vss"),
+         dummy(half, length, "vss"), (half, length, ["fc", "vss", "fd", "vss", "fc"], ["nm"] * 4),
+         dummy(half, length, "vss"), (2, 1, ["pm", "nm"], ["vfn"])],
+    ]
+
+    # top sources in two rows, each row the other mirrored
+    pmos = [
+        [(1, 20, ["fa", "vdd", "fb", "vdd", "fa", "vdd"], ["vbp"] * 5)],
+        [(1, 20, ["fb", "vdd", "fa", "vdd", "fb", "vdd"], ["vbp"] * 5)],
+        [dummy(2, 1, "vdd"), (2, 1, ["pm", "fa", "pm", "fa", "pm"], ["vcp"] * 4),
+         (2, 1, ["pu", "fb", "pu", "fb", "pu"], ["vcp"] * 4), dummy(2, 1, "vdd"), (2, 1, ["nm", "pm", "nm"], ["vfp"] * 2)],
+    ]
+    ports = ["fa", "fb", "fc", "fd", "pu", "pd", "vbp", "vcp", "vcn", "vfp", "vfn", "vdd", "vss"]
+    block = Block(cell, x0, y0, ports, nmos + pmos)
+    substrate = block.substrate(nmos)
+    upper, ring = block.nwell(block.left, substrate.top, "vdd", pmos)
+    return block.finish([substrate, upper.box], ring)
+
+
+LOWER = [(draw_input, {"vsteer": "vabn"}),
+         (draw_boost, {"vsubn": "vbn", "vsubp": "vbp", "vlimn": "iref"}),
+         (draw_output, {})]
+UPPER = [(draw_bias, {}),
+         (draw_summing, {"vfp": "vabp", "vfn": "vabn"})]
+PORTS = ["vdd", "vss", "inp", "inn", "out", "small", "iref"]
+WIDE = {"vdd": 3.0, "vss": 3.0, "out": 3.0}
+CHANNEL_TRACK = 0.6
+CHANNEL_SPACE = 0.6
+CHANNEL_CLEAR = 1.5
+
+
+def place(top, row, y, gap):
+    x, parts = 0.0, []
+    for draw, rename in row:
+        part = draw(top, x, y)
+        x = part.box.right + gap
+        parts.append((part, rename))
+    return parts
+
+
+def draw_nipslew(layout):
+    top = layout.create_cell("nipslew")
+    lower = place(top, LOWER, 0.0, 0.0)
+    nets = {}
+    for part, rename in lower:
+        for name, boxes in part.pins.items():
+            nets.setdefault(rename.get(name, name), []).append(("lower", boxes[0]))
+
+    # channel tracks, one per net, widest first
+    names = sorted(set(nets) | set(PORTS) | {"vcn", "vcp", "pu", "pd", "small"})
+    names.sort(key=lambda name: -WIDE.get(name, CHANNEL_TRACK))
+    y = max(part.box.top for part, rename in lower) + CHANNEL_CLEAR
+    tracks = {}
+    for name in names:
+        width = WIDE.get(name, CHANNEL_TRACK)
+        tracks[name] = (y, y + width)
+        y += width + CHANNEL_SPACE
+    upper = place(top, UPPER, y - CHANNEL_SPACE + CHANNEL_CLEAR, 0.0)
+    for part, rename in upper:
+        for name, boxes in part.pins.items():
+            nets.setdefault(rename.get(name, name), []).append(("upper", boxes[0]))
+
+    # stubs: met2 up from the lower row, met4 down from the upper row
+    for name, pins in nets.items():
+        if name not in tracks:
+            raise ValueError(f"no track for {name}")
+        bottom, high = tracks[name]
+        left = min(box.left for side, box in pins)
+        right = max(box.right for side, box in pins)
+        shape(top, MET3, left, bottom, right, high)
+        for side, box in pins:
+            if side == "lower":
+                shape(top, MET2, box.left, box.bottom, box.right, high)
+                stack(top, db.DBox(box.left, bottom, box.right, high), 2, 3)
+            else:
+                stack(top, box, 2, 4)
+                shape(top, MET4, box.left, bottom, box.right, box.top)
+                stack(top, db.DBox(box.left, bottom, box.right, high), 3, 4)
+        if name in PORTS:
+            pin(top, name, db.DBox(left, bottom, right, high), MET3)
+
+    for name in PORTS:
+        if name not in nets:
+            raise ValueError(f"port {name} reaches no block")
+    cover(top)
+    return top
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw_nipslew(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/nipslew.gds")
+    box = top.dbbox()
+    print(f"nipslew: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
