@@ -151,3 +151,142 @@ point only through ngspice's transient fallback, after gmin and source
 stepping fail. The offset measurement now refuses a sample whose offset still
 moves by more than 0.1 mV between its last two half-microsecond windows. In
 the last full run the largest such move was 0.02 mV.
+
+Output tail after a rising edge
+-------------------------------
+After a full-swing rising edge into the large ladder the output stays 1.5
+to 3 mV above its input for about 5 us, while the ladder's slow mode still
+draws tens of microamps from the pMOS driver and the nMOS driver sits near
+0.8 uA. The settle bench now prints ``tail_pct``, the largest error from
+2.5 us after each edge to the end of its line in percent of the step, and
+the project row ``settle_tail`` holds it to 0.05.
+
+The cause was found in a transient at tt (large mode, large ladder) with
+every branch current saved. At 17 us the n pair was 45 nA out of balance.
+About 29 nA of it charged pu and pd, which must rise by 0.4 V while the
+driver current decays, and about 20 nA came from the gate of the bottom
+mirror (nm), which falls as the boosted branch current dies away. The
+two Miller capacitors carried equal and opposite common-mode currents
+(28 and 30 nA) and cancel. A DC run with 0 to 400 uA drawn from the output
+at 4.8 V gave an offset of -0.2 mV throughout, so the tail is dynamic:
+0.3 pF added on pu raised it from 1.8 to 3.2 mV, and doubling the n tail
+lowered it by only a quarter.
+
+Attempts, each from ``signoff sim`` of the settle bench on the schematic:
+
+1. Boost copies into tp, tn, fa and fb at twice B: tt rise tail 0.046 to
+   0.038%, but the fall tail grew from 0.018 to 0.046%. Dropped.
+2. pMOS driver at 20 fingers with its replica current and subtraction
+   doubled: ss_hot worst 0.060% (from 0.070%), and the quiescent current in
+   large mode rose to 18.6 uA against the 16 uA limit. Dropped.
+3. As 2 with the bottom mirror at 8/6 (same area, less gate swing): ss_hot
+   0.046 and 0.059%; not run at every corner.
+4. pMOS driver at 20 fingers alone, with the mirror at 8/6: quiescent
+   current 12.4 uA, partial rise at ss_hot 1.12 us (from 3.24 us), but the
+   offset sigma at 0.3 V rose to 3.63 mV at ss_cold (limit 3.0) and the tail
+   reached 0.079% at ff_hot. With the 4/12 mirror kept, the whole
+   configuration missed only the tail (0.054% at ff_hot, 1 of 20 points),
+   but its sense device, now one finger in 20, doubled the boost's loop gain
+   and the extracted buffer latched with the boost on at 4.8 V. Dropped.
+
+The circuit stays as it landed. The row is pending with its best figure,
+0.070% at ss_hot in large mode with the large ladder. A smaller gate charge
+on pu (a shorter pMOS driver, which needs the sense copy to follow its drain
+voltage near the rails) is the next step.
+
+Sign and size of the open-loop gain
+-----------------------------------
+The loop bench reads five common modes (0.2 V, 0.3 V, vdd/2, vdd-0.3 V and
+vdd-0.2 V) and gives the DC gain two ways: the loop gain at 1 Hz, and the
+transfer T from a DC source between out and inn to out with inp held, so
+that A = T / (1 - T) at a fixed common mode. ``gain_db`` is the lower of
+the two at each point. The second method reads 70.00 dB on a deck of known
+gain with a common-mode gain of 0.5 (``tests/cases/ngspice/known_gain.spice``,
+run by ``tests/test_loop_deck.py``). A stepped DC sweep was tried first and
+dropped: at 0.3 V in small mode at ss_cold, and once at tt, ngspice returned
+sweep points with inn volts away from out, which no closed loop allows.
+
+On the schematic both estimates agree within 0.2 dB at tt. The second one
+is negative at every common mode at ff_cold and ff_hot and positive at tt,
+ss_cold and ss_hot. The row ``dc_gain_sign`` counts such points and is
+pending. The closed loop stays stable in every transient, as a negative A
+of large magnitude puts a slow right-half-plane pole under the dominant
+one. The devices that make the net conductance at pu and pd negative at the
+fast corners were not identified in this round.
+
+Rest current over mismatch
+--------------------------
+``signoff/boost.toml`` runs the ``boost_rest`` bench on the schematic, 30
+mismatch samples in each mode at every corner, and reads the boost's summed
+remainder through the diode at rd at five input levels. It is a
+configuration of its own because it probes devices by name, which
+extraction renumbers, and it has no estimated wire loads, which do not
+change a DC rest current. At tt the largest remainder was 0.063 uA (at
+vdd-0.2 V, large mode) against the 0.5 uA row. The same samples gave a rest
+current of 10.5 to 14.7 uA (sigma 1.21 uA) in large mode, and driver
+currents with a sigma of 1.09 uA, so the spread of rest current comes from
+the class-AB loops (replica against driver), not from the boost.
+
+Miller capacitors with tripled wire loads
+-----------------------------------------
+With every estimated wire load tripled (a copy of ``ip/wire_loads.spice``,
+loop bench at each corner) the worst phase margin fell to 44.0 deg at ff_hot,
+large mode, small ladder (tt 49.5, ss_cold 59.8, ss_hot 50.6, ff_cold
+49.2). At ff_hot: 25 x 25 um capacitors gave 47.8 deg, a 60 um lead resistor
+45.2 deg, both together 49.3 deg, and 27 x 27 um capacitors 50.3 deg, but
+the last pushed the small-panel fall to 1.99 us at ss_hot against 2.0 us
+and the tail with the small ladder to 0.19%. Nothing was changed; the item
+is pending.
+
+Layout
+------
+``layout/nipslew.py`` draws the buffer flat in one cell of 252 x 129 um
+(32,580 um2) and writes ``build/gds/nipslew.gds``. The lower row holds the
+input stage, the tail boost and the output stage, the upper row the bias
+and the summing stage, and every block brings its ports as met2 pins to the
+routing channel between the rows, where each net has one met3 track; the
+upper row reaches its tracks in met4. Both input pairs are ABBA arrays with
+shorted end dummies, the top sources are interleaved in two rows, the bottom
+mirror is ABBA, and each sense device is the next finger position beside
+its driver at the same L. ``signoff run signoff/layout.toml`` passes Magic
+and KLayout DRC and netgen LVS (68 devices, 7 ports).
+
+Extraction
+----------
+The extracted buffer works in small mode but latches in large mode at
+vdd-0.2 V: 179 uA from the supply at rest, the boost at its limit and both
+drivers on. The extracted netlist equals the schematic device for device
+once parallel fingers are merged, but several devices are drawn with
+narrower fingers than the schematic gives them (the reference diode as four
+1 um fingers instead of one 4 um device, the boost's pMOS mirror as two 2 um
+fingers each, the class-AB replica and the floating source as two fingers).
+Giving the schematic the same fingers moves the bias by up to 50 mV and,
+with the boost mirror's fingers alone, brings the latch into the schematic
+as well (290 uA at rest). The boost loop therefore has a gain near one at
+the upper rail in large mode, which the schematic's wider fingers hid. The
+main configuration keeps simulating the schematic with estimated wire loads
+until that loop has margin; the drawn buffer's own row
+(``settle_small_rise_drawn``) is pending.
+
+Crossings
+---------
+``make crossings`` runs ``crossings/crossings.toml`` on the schematic with
+estimated wire loads: ss devices with low resistors and capacitors at -30
+and 85 C, ff with high ones, ff at 85 C and 4.5 V, iref at 0.9 and 1.1 uA
+at tt and at the matching slow and fast corners, and ``small`` left open
+(1e15 Ohm on the pin). In the first run every settling row held (worst
+large rise 1.66 us and small rise 1.38 us, both at ss_hot with iref at
+0.9 uA), the line-end error stayed within 1.93 mV, the start-up error within
+0.75 mV (ff at 85 C and 4.5 V), and the quiescent current was 13.2, 14.5 and
+15.9 uA at iref of 0.9, 1.0 and 1.1 uA. With the pin open the buffer ran in
+large mode at 14.5 uA, the same as with the pin driven low. ``settle_tail``
+was missed as at the locked corners (0.071% with ss devices and low
+passives at 85 C). The loop rows of that run gave no value, because of the
+stepped DC sweep described above.
+
+Deck parameters
+---------------
+``iref_ua`` and ``mode_open`` are deck parameters for the crossings. An
+``.if`` block around the mode source made ngspice lose the kit's resistor
+and capacitor parameters (``Undefined parameter [rrdl]``), so an open pin is
+a 1e15 Ohm resistor to the mode source instead.

@@ -68,8 +68,9 @@ Plan review
      - An open mode pin leaves the mode inverter at mid-rail.
      - minor
      - A pull-down of about 50 nA, mirrored from iref, holds an open pin low.
-     - Not run yet: the crossing with ``small`` left open is on the pending
-       list.
+     - The crossing ``tt_small_open`` of ``make crossings`` (settle, loop,
+       powerup and quiescent with the pin on 1e15 Ohm): large mode at
+       14.5 uA, as with the pin driven low (design notes, crossings).
    * - R7
      - A leftover phrase in the ladder sentence of the plan.
      - minor
@@ -102,3 +103,71 @@ Second review of the plan
      - The quiescent bench rests 16 us at vdd/2 after its excursion before it
        averages over the last microsecond.
      - Rows iq_large and iq_small.
+
+Review of the first landing and of the layout and model plan
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 24 34
+
+   * - ID
+     - Failing case
+     - Fix or state
+     - Covered by
+   * - V1
+     - After a rising edge the output sits 2 to 3 mV above its input for
+       about 5 us, close to the 0.1% band at ss_hot.
+     - Cause found (gate charge of pu and of the bottom mirror while the
+       ladder current decays); four attempts recorded in the design notes,
+       none met the row at every corner. Pending with 0.070%.
+     - Settle figure ``tail_pct``, project row ``settle_tail`` (every corner,
+       four mode and load combinations), tests in ``tests/test_settle.py``.
+   * - V2
+     - The open-loop gain is a ratio of two small conductances whose sign
+       can flip.
+     - Second estimate at fixed common mode; it is negative at the ff
+       corners. The devices are not identified yet.
+     - Figures ``gain_ac_db``, ``gain_dc_db`` and ``negative_points`` of the
+       loop bench, ``gain_db`` the lower estimate, project row
+       ``dc_gain_sign`` (pending).
+   * - V3
+     - Gain and margin were not read at 0.2 V and vdd-0.2 V.
+     - The loop bench reads five common modes and keeps the worst.
+     - Rows ``phase_margin`` and ``dc_gain``; P2 run in the design notes.
+   * - V4
+     - Rest current spreads by 10% over mismatch with nothing to show
+       whether the boost is on.
+     - Largest boost remainder at rest 0.063 uA at tt; the spread follows
+       the driver currents (design notes).
+     - ``signoff/boost.toml``, bench ``boost_rest``, row ``boost_rest``
+       (30 samples, both modes, every corner, schematic).
+   * - P1
+     - After drawing, circuit faults and device probes stop reaching what is
+       simulated.
+     - ``ip/nipslew.spice`` includes its blocks and has no wire loads; the
+       layout fault is a patch of the script with a ``build`` that rewrites
+       the GDS. The main configuration still simulates the schematic, so the
+       boost fault patches the netlist that runs.
+     - ``[[fault]]`` entries of ``signoff/nipslew.toml`` and
+       ``signoff/layout.toml``; extraction pending (design notes).
+   * - P2
+     - The phase margin has no room for extraction.
+     - With tripled wire loads the worst margin is 44.0 deg; the capacitor
+       sizes that reach 50 deg break the small-panel fall. Pending.
+     - Loop bench on a copy with tripled wire loads (design notes).
+   * - P3
+     - A voltage-output model with a slew table at zero output current
+       settles early.
+     - Not built yet (model pending).
+     - None yet.
+   * - P4
+     - Model parameters derived at tt alone go stale at the other corners.
+     - Not built yet (model pending).
+     - None yet.
+   * - P5
+     - A follower's closed-loop slope measures common-mode drift too.
+     - DC gain from the transfer of a source between out and inn with inp
+       held, proven on a deck of known gain.
+     - ``tests/test_loop_deck.py`` on ``tests/cases/ngspice/known_gain.spice``
+       (70.00 dB with a common-mode gain of 0.5).
