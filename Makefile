@@ -1,8 +1,8 @@
 # nipslew column buffer
 
 PYTHON ?= python3
-# a Python with the klayout module
-LAYOUT_PYTHON ?= $(PYTHON_EXE)
+# a Python with the klayout module (requirements.txt installs it into PYTHON)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -28,10 +28,10 @@ test: pytest signoff pending
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-gds: build/gds/nipslew.gds
+gds: setup build/gds/nipslew.gds
 
 build/gds/nipslew.gds: layout/nipslew.py
-	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with klayout: set LAYOUT_PYTHON or PYTHON_EXE"; exit 1; }
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "no klayout module in $(LAYOUT_PYTHON): set LAYOUT_PYTHON or run make setup"; exit 1; }
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/nipslew.py
 
@@ -39,7 +39,7 @@ signoff: setup gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # once-only runs outside the locked corners; results go into the design notes
-crossings: setup
+crossings: setup gds
 	signoff run crossings/crossings.toml
 
 pending:

@@ -1,11 +1,13 @@
 Design notes
 ============
 
-Each failure met while the first cut was brought up at the typical corner is
-kept here with its cause and fix. Figures come from ngspice runs of the
-schematic with estimated wire loads, at tt unless a corner is named, either by
-``signoff sim`` or by short operating-point and transient decks written for
-the purpose and not kept.
+Each failure met while the buffer was brought up and drawn is kept here with
+its cause and fix. Up to the section on extraction, figures come from ngspice
+runs of the schematic with estimated wire loads, at tt unless a corner is
+named, either by ``signoff sim`` or by short operating-point and transient
+decks written for the purpose and not kept. From the section on extraction
+on, each figure says whether it comes from the schematic or from the
+extracted buffer.
 
 Model bins
 ----------
@@ -81,7 +83,7 @@ points to a conductance near zero, of either sign, at the pu and pd nodes. The
 closed loop is stable in every transient run (small steps at vdd/2 ring and
 settle), and the phase in the integrator band is near -90 degrees wherever it
 was read. The loop measurement therefore reads the phase from the band where
-|L| falls through 100 and unwraps from there, and the open-loop gain row uses
+``|L|`` falls through 100 and unwraps from there, and the open-loop gain row uses
 the magnitude at 1 Hz. The cause was not found; it stays open. During the
 search the class-AB pMOS and its replica were moved into wells at their own
 sources. That restored the sign at vdd/2 in one case but not in general; it
@@ -221,11 +223,16 @@ mismatch samples in each mode at every corner, and reads the boost's summed
 remainder through the diode at rd at five input levels. It is a
 configuration of its own because it probes devices by name, which
 extraction renumbers, and it has no estimated wire loads, which do not
-change a DC rest current. At tt the largest remainder was 0.063 uA (at
-vdd-0.2 V, large mode) against the 0.5 uA row. The same samples gave a rest
-current of 10.5 to 14.7 uA (sigma 1.21 uA) in large mode, and driver
-currents with a sigma of 1.09 uA, so the spread of rest current comes from
-the class-AB loops (replica against driver), not from the boost.
+change a DC rest current. In ``signoff sim signoff/boost.toml boost_rest
+--corner tt`` the largest remainder was 0.073 uA (0.2 V input, large mode,
+one of 30 samples; 0.063 uA at 0.3 V, under 0.001 uA from vdd/2 up) against
+the 0.5 uA row, and under 0.001 uA in small mode. The same large-mode
+samples gave a rest current of 12.0 to 17.7 uA (sigma 1.40 uA) and driver
+currents of 7.6 to 12.9 uA (sigma 1.29 uA), so the spread of rest current
+is the spread of the driver current that the class-AB loops set (replica
+against driver), not a boost left on: a remainder of 0.073 uA adds at most
+about 0.3 uA through its four copies. In small mode the rest current
+spread over 29.9 to 41.2 uA (sigma 2.81 uA) with driver sigma 2.62 uA.
 
 Miller capacitors with tripled wire loads
 -----------------------------------------
@@ -249,40 +256,150 @@ upper row reaches its tracks in met4. Both input pairs are ABBA arrays with
 shorted end dummies, the top sources are interleaved in two rows, the bottom
 mirror is ABBA, and each sense device is the next finger position beside
 its driver at the same L. ``signoff run signoff/layout.toml`` passes Magic
-and KLayout DRC and netgen LVS (68 devices, 7 ports).
+and KLayout DRC and netgen LVS (68 devices, 7 ports). Many devices are drawn
+as more, narrower fingers than the schematic writes (the input pairs as
+5 and 10 um fingers, the cascodes as 2 um fingers, the reference diode as
+four 1 um fingers); LVS merges parallel fingers and compares total widths,
+so it does not see this. The extracted netlist carries the drawn fingers,
+and the boost mirror's fingers were the cause of the latch described next.
 
 Extraction
 ----------
-The extracted buffer works in small mode but latches in large mode at
-vdd-0.2 V: 179 uA from the supply at rest, the boost at its limit and both
-drivers on. The extracted netlist equals the schematic device for device
-once parallel fingers are merged, but several devices are drawn with
-narrower fingers than the schematic gives them (the reference diode as four
-1 um fingers instead of one 4 um device, the boost's pMOS mirror as two 2 um
-fingers each, the class-AB replica and the floating source as two fingers).
-Giving the schematic the same fingers moves the bias by up to 50 mV and,
-with the boost mirror's fingers alone, brings the latch into the schematic
-as well (290 uA at rest). The boost loop therefore has a gain near one at
-the upper rail in large mode, which the schematic's wider fingers hid. The
-main configuration keeps simulating the schematic with estimated wire loads
-until that loop has margin; the drawn buffer's own row
-(``settle_small_rise_drawn``) is pending.
+The first extracted buffer latched: from an operating point at tt, with
+the input at vdd/2 in large mode, it drew 295 uA with both drivers at
+286 uA and the boost at its limit, and 150 uA at vdd-0.2 V; ff_cold and
+ff_hot latched in both modes (short transient decks on the netlist of
+``signoff extract``). The extracted netlist equals the schematic device for
+device once parallel fingers are merged, but many devices were drawn with
+narrower fingers than the schematic gives them. A copy of the schematic
+with the drawn fingers (``nf``) reproduced the latch; giving it the drawn
+fingers one group at a time found one group that brings the latch in on
+its own: the boost's pMOS mirror (xprest, xptp, xpfa, xpfb, xpnx), drawn
+as two 2 um fingers each against one 4 um finger in the schematic.
+
+Cause: the kit's 5 V pMOS model bin for fingers 1 to 3 um wide and 2 to
+4 um long, which holds 2 um fingers at L = 2 um. At
+1.4 V of gate drive it carries 5.1 times as much current at 4.5 V of drain
+as at 1 V; a 4 um finger carries 1.10 times as much. A sweep of both
+kinds over fingers of 0.42 to 20 um and L of 0.5 to 20 um found no other
+bin above 1.5 times except at L = 0.5 um (up to 2.7 times, pMOS at 4 um);
+the nMOS stays under 1.45 times everywhere. In the latch xpnx, whose drain
+sits near 1.4 V, gave the n tail 16.1 uA while xpfa and xpfb, whose drains
+sit 0.6 V below the supply, gave the top nodes 7.4 uA each. The n pair then
+took more than the top nodes received, both summing branches starved, pu
+fell and pd rose, both drivers turned on, and the sense devices held the
+boost on.
+
+Fix: the layout draws each of the five mirror devices as one 4 um finger
+at L = 2 um, as the schematic has them. The copy of the schematic with
+every other device at its drawn fingers then found no latch at any locked
+corner in either mode (transients from vdd/2 to vdd-0.2 V, 0.2 V and back),
+and neither did the new extracted netlist. No pMOS of the circuit now
+sits in that bin, drawn or in the schematic (read from the sizes of every
+device in both). The main configuration
+simulates the extracted buffer at every row since then; its figures are in
+the README.
+
+Figures of the extracted buffer (``signoff run signoff/nipslew.toml``):
+every locked row is met at every corner. The phase margin is 50.5 deg at
+worst (ff_hot, large mode, small ladder), the DC gain 74.4 dB (ff_hot),
+the large-panel rise 1.52 us (ss_hot) and fall 1.63 us (ff_hot), the
+quiescent current 15.1 and 37.5 uA at tt, and the offset sigma 1.81 mV at
+0.3 V (ff_hot). ``settle_tail`` is worse than on the schematic, 0.108% at
+ff_hot in small mode with the large ladder (7 of 20 corner and combination
+values over 0.05%), and ``dc_gain_sign`` still counts negative points at
+both ff corners (all five common modes at ff_cold). The partial rise from
+2.0 V with the large ladder takes 3.74 us at ss_hot (schematic 3.24 us),
+in the tail that the design note on the output tail describes.
+
+Fingers in the schematic
+------------------------
+After the latch, the schematic was given the drawn fingers of every device
+(``nf``: the input pairs, cascodes, bottom mirror, floating source, the
+reference diode, the class-AB control, the limiters and the boost's nMOS
+mirrors), so that it simulates the devices that are drawn. A short script
+that reads the schematic and the netlist of ``signoff extract`` (not kept)
+found every device's finger width equal in both. The reference diode, drawn
+as four 1 um fingers like each of its 1 um copies, gives about 10% more
+current per unit than the single 4 um finger the schematic had, so the
+schematic's currents rose by that much; the extracted buffer always had
+them.
 
 Crossings
 ---------
-``make crossings`` runs ``crossings/crossings.toml`` on the schematic with
-estimated wire loads: ss devices with low resistors and capacitors at -30
-and 85 C, ff with high ones, ff at 85 C and 4.5 V, iref at 0.9 and 1.1 uA
+``make crossings`` runs ``crossings/crossings.toml`` on the extracted buffer
+(the GDS of this round, with the boost mirror at 4 um fingers): ss devices
+with low resistors and capacitors at -30 and 85 C (``ss_rclow_*``), ff with
+high ones (``ff_rchigh_*``), ff at 85 C and 4.5 V, iref at 0.9 and 1.1 uA
 at tt and at the matching slow and fast corners, and ``small`` left open
-(1e15 Ohm on the pin). In the first run every settling row held (worst
-large rise 1.66 us and small rise 1.38 us, both at ss_hot with iref at
-0.9 uA), the line-end error stayed within 1.93 mV, the start-up error within
-0.75 mV (ff at 85 C and 4.5 V), and the quiescent current was 13.2, 14.5 and
-15.9 uA at iref of 0.9, 1.0 and 1.1 uA. With the pin open the buffer ran in
-large mode at 14.5 uA, the same as with the pin driven low. ``settle_tail``
-was missed as at the locked corners (0.071% with ss devices and low
-passives at 85 C). The loop rows of that run gave no value, because of the
-stepped DC sweep described above.
+(1e15 Ohm on the pin). It ended SIGNOFF FAIL, with three rows missed. Worst
+figure of each case (settling in us, line-end error and start-up error (pwr up) in
+mV, tail in %, margin in deg, gain in dB, rest current in uA):
+
+==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
+case                large  large  small  small  line  tail   PM    gain  pwr   iq
+                    rise   fall   rise   fall   end                      up
+==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
+tt                  1.28   1.26   1.13   1.10   1.47  0.058  56.4  92.0  0.16  15.1
+ss_rclow_cold       1.07   1.12   0.97   0.94   0.37  0.043  52.8  95.6  0.11
+ss_rclow_hot        1.31   1.18   1.02   1.22   2.69  0.093  48.9  83.1  1.08
+ff_rchigh_cold      1.21   1.30   1.02   0.90   0.66  0.032  64.6  86.4  0.03
+ff_rchigh_hot       1.45   1.69   1.29   1.50   4.24  0.115  59.9  74.4  1.68
+ff_hot_4v5          1.22   1.20   1.43   7.4    4.74  0.127  49.0  80.0  1.94
+tt_iref_low         1.34   1.32   1.20   1.16   1.17  0.058  54.9  93.1  0.14  13.6
+tt_iref_high        1.23   1.21   1.07   1.04   1.12  0.059  57.9  90.9  0.19  16.5
+ss_hot_iref_low     1.59   1.46   1.39   1.40   2.16  0.092  57.0  85.1  0.60
+ff_cold_iref_high   0.99   1.03   0.80   0.88   0.60  0.033  56.5  86.5  0.04
+tt_small_open       1.28   1.26                 1.46  0.058  56.4  98.4  0.09  15.1
+==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
+
+With the pin open the buffer runs in large mode at 15.1 uA, as with the pin
+driven low, and the small-panel rows do not apply. The misses:
+
+- ``settle_small_fall`` at ff, 85 C and 4.5 V: the fall never enters the
+  band (7.4 us is the whole line). The output rests 4.68 mV below its input
+  at 0.2 V, and the band at 4.5 V is 4.1 mV. It is a static error, not a
+  slow edge: an operating point at that corner in small mode reads -4.9 mV
+  at 0.2 V, -2.0 mV at vdd/2 and -3.7 mV at vdd-0.2 V (extracted). See the
+  next section. Pending as ``crossing_ff_hot_4v5``.
+- ``settle_tail`` up to 0.127% (ff at 4.5 V), as at the locked corners.
+- ``iq_large`` 16.5 uA with iref at 1.1 uA: the rest current follows iref
+  (13.6, 15.1 and 16.5 uA at 0.9, 1.0 and 1.1 uA); the 16 uA limit holds
+  for the 1.0 uA the specification names. Not a fault.
+
+An earlier run on the schematic with estimated wire loads, with the loop
+bench's old stepped DC sweep, met every settling row everywhere (large
+rise 1.66 us at ss_hot with iref at 0.9 uA).
+
+Static error at the low rail
+----------------------------
+The follower's output sits below its input by a systematic offset: at ff,
+85 C, 4.5 V in small mode 4.9 mV at 0.2 V, where only the p pair works, and
+2.0 mV at vdd/2, where both do. A fixed error current in the summing stage,
+divided by the input transconductance, gives that shape. Giving the
+schematic its drawn fingers one group at a time (operating points at that
+corner) showed that the cascodes' and the reference diode's fingers raised
+it from the 1.9 mV of the undivided schematic. The cause is the top
+cascodes' output conductance at L = 1 um: the left cascode's drain sits at
+pm, the right one's at pu, some hundred millivolts apart, and the two
+currents differ by that voltage times the output conductance.
+
+Attempts (schematic operating points at ff, 85 C, 4.5 V, small mode, 0.2 V,
+and the extracted loop bench at ff_hot):
+
+1. Cascodes at L = 2 um as two 4 um fingers (w = 8): the error fell to
+   2.6 mV, but the rest current at tt rose to 16.0 uA (16 uA limit),
+   because the two branches now carry equal currents into the class-AB
+   pair. With the n class-AB control widened to 3 um to bring it back to
+   14.3 uA, the phase margin at ff_hot fell to 43.5 deg (limit 45).
+2. Cascodes at L = 2 um as four 4 um fingers (w = 16), control as before:
+   error 3.1 mV, rest current 15.4 uA at tt, phase margin at ff_hot
+   45.5 deg (from 50.5 deg). The Miller capacitors hang on the cascode
+   sources, and the longer cascode's gate capacitance lowers the pole
+   there.
+
+Both were dropped; the cascodes stay at L = 1 um. Making the left branch
+copy the right one's voltages (nm at the level of pd) is the next step.
 
 Deck parameters
 ---------------

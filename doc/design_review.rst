@@ -69,8 +69,9 @@ Plan review
      - minor
      - A pull-down of about 50 nA, mirrored from iref, holds an open pin low.
      - The crossing ``tt_small_open`` of ``make crossings`` (settle, loop,
-       powerup and quiescent with the pin on 1e15 Ohm): large mode at
-       14.5 uA, as with the pin driven low (design notes, crossings).
+       powerup and quiescent with the pin on 1e15 Ohm), on the extracted
+       buffer: large mode at 15.1 uA, as with the pin driven low (design
+       notes, crossings).
    * - R7
      - A leftover phrase in the ladder sentence of the plan.
      - minor
@@ -138,24 +139,30 @@ Review of the first landing and of the layout and model plan
    * - V4
      - Rest current spreads by 10% over mismatch with nothing to show
        whether the boost is on.
-     - Largest boost remainder at rest 0.063 uA at tt; the spread follows
-       the driver currents (design notes).
+     - Largest boost remainder at rest 0.073 uA at tt; the spread follows
+       the driver currents (design notes, rest current over mismatch).
      - ``signoff/boost.toml``, bench ``boost_rest``, row ``boost_rest``
        (30 samples, both modes, every corner, schematic).
    * - P1
      - After drawing, circuit faults and device probes stop reaching what is
        simulated.
-     - ``ip/nipslew.spice`` includes its blocks and has no wire loads; the
-       layout fault is a patch of the script with a ``build`` that rewrites
-       the GDS. The main configuration still simulates the schematic, so the
-       boost fault patches the netlist that runs.
-     - ``[[fault]]`` entries of ``signoff/nipslew.toml`` and
-       ``signoff/layout.toml``; extraction pending (design notes).
+     - ``ip/nipslew.spice`` includes its blocks and has no wire loads, and
+       ``signoff/nipslew.toml`` simulates the drawn buffer, extracted with
+       its capacitances, at every row. The boost fault patches both the
+       SPICE and the layout script and rebuilds the GDS, so the slip reaches
+       the extracted netlist (LVS of the patched copy passes); the layout
+       fault swaps a Miller capacitor's plates in the script.
+     - ``[[fault]]`` entries of ``signoff/nipslew.toml`` (caught by
+       function_typical on the extracted netlist) and ``signoff/layout.toml``
+       (caught by LVS).
    * - P2
      - The phase margin has no room for extraction.
      - With tripled wire loads the worst margin is 44.0 deg; the capacitor
-       sizes that reach 50 deg break the small-panel fall. Pending.
-     - Loop bench on a copy with tripled wire loads (design notes).
+       sizes that reach 50 deg break the small-panel fall, so nothing was
+       changed before drawing. The drawn and extracted buffer gives
+       50.5 deg at worst (ff_hot, large mode, small ladder).
+     - Loop bench on a copy with tripled wire loads (design notes); row
+       phase_margin on the extracted buffer.
    * - P3
      - A voltage-output model with a slew table at zero output current
        settles early.

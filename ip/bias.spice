@@ -2,8 +2,9 @@
 
 .subckt bias iref small vbn vbp vcn vcp vabp vabn vlimp vdd vss
 
-* reference diode, four units of 0.25 uA
-xnref iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* reference diode, four units of 0.25 uA, drawn as four 1 um fingers like
+* every copy: a single 4 um finger gave about 10% less current per unit
+xnref iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * open-pin pull-down, about 50 nA by ratio, from two long devices in series
 xnpull1 small iref npull vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=1.9 ps=1.9
@@ -36,7 +37,7 @@ xpvlim vlimp vlimp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 p
 * class-AB loops: one driver finger under a control replica
 xnvabp vabp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpabrep pabrep pabrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xpabctl vabp vabp pabrep pabrep sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xpabctl vabp vabp pabrep pabrep sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xpvabn vabn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xnabctl vabn vabn nabrep vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xnabrep nabrep nabrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2

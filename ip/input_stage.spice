@@ -4,10 +4,10 @@
 
 * n pair, two units a side for the common-centroid array
 * 100 um2 a side keeps the pair sigma near 1.2 mV
-xninp1 fb inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=6 as=6 pd=21.2 ps=21.2
-xninp2 fb inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=6 as=6 pd=21.2 ps=21.2
-xninn1 fa inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=6 as=6 pd=21.2 ps=21.2
-xninn2 fa inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=6 as=6 pd=21.2 ps=21.2
+xninp1 fb inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 nf=2 ad=6 as=6 pd=21.2 ps=21.2
+xninp2 fb inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 nf=2 ad=6 as=6 pd=21.2 ps=21.2
+xninn1 fa inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 nf=2 ad=6 as=6 pd=21.2 ps=21.2
+xninn2 fa inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 nf=2 ad=6 as=6 pd=21.2 ps=21.2
 
 * n tail, four bias units (1 uA large, 2.5 uA small)
 xntail tn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=4 ad=1.2 as=1.5 pd=7 ps=8.6
@@ -21,10 +21,10 @@ xnsteera fa vsteer tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd
 xnsteerb fb vsteer tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * p pair in its own well at tp, 200 um2 a side for the 12 mV um pMOS mismatch
-xpinp1 fd inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=12 as=12 pd=41.2 ps=41.2
-xpinp2 fd inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=12 as=12 pd=41.2 ps=41.2
-xpinn1 fc inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=12 as=12 pd=41.2 ps=41.2
-xpinn2 fc inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=12 as=12 pd=41.2 ps=41.2
+xpinp1 fd inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 nf=2 ad=12 as=12 pd=41.2 ps=41.2
+xpinp2 fd inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 nf=2 ad=12 as=12 pd=41.2 ps=41.2
+xpinn1 fc inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 nf=2 ad=12 as=12 pd=41.2 ps=41.2
+xpinn2 fc inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 nf=2 ad=12 as=12 pd=41.2 ps=41.2
 
 * p tail, four bias units
 xptail tp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 nf=4 ad=1.2 as=1.5 pd=7 ps=8.6

@@ -9,20 +9,20 @@ xptopa fa vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=5 ad=1.8 as=1.8 p
 xptopb fb vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=5 ad=1.8 as=1.8 pd=9.6 ps=9.6
 
 * top cascodes
-xpcasa pm vcp fa vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
-xpcasb pu vcp fb vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xpcasa pm vcp fa vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xpcasb pu vcp fb vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
 * floating current source, biased like the class-AB pair
-xpfloat nm vfp pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xpfloat nm vfp pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xnfloat pm vfn nm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * bottom cascodes, wide so that boosted currents keep the mirror drains up
-xncasa nm vcn fc vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
-xncasb pd vcn fd vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xncasa nm vcn fc vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xncasb pd vcn fd vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
 * bottom mirror, gate from the cascode drain; 48 um2 for matching, and
 * short enough to sink both boosted tails at 0.3 V of drain
-xnmira fc nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xnmirb fd nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xnmira fc nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xnmirb fd nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 .ends summing_stage

@@ -9,8 +9,8 @@ xnsense rd pd nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2
 * limiters, set from the fixed reference so they do not grow in small
 * mode; an unlimited boost floods the bottom mirror with p-tail current
 * after an undershoot and latches the output low
-xplimit psrc vlimp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2
-xnlimit nsrc vlimn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xplimit psrc vlimp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 nf=3 ad=1.8 as=1.8 pd=7.2 ps=7.2
+xnlimit nsrc vlimn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * subtraction, two bias units each: 1.7 times the sense rest current,
 * about two sigma of sense threshold mismatch; a third unit makes the
@@ -19,10 +19,12 @@ xnsub ru vsubn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 nf=2 ad=0.6 as=1.2 
 xpsub rd vsubp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=2 ad=0.6 as=1.2 pd=3.6 ps=6.4
 
 * pull-up remainder, turned into the pull-down remainder node
-xnrestu ru ru vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xncross rd ru vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xnrestu ru ru vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xncross rd ru vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* summed remainder B
+* summed remainder B; the mirror is one 4 um finger a device, because the
+* pMOS bin of 1 to 3 um fingers at L = 2 to 4 um carries five times the
+* current at 4.5 V of drain that it carries at 1 V
 xprest rd rd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * B into the p tail and into each top folding node; a full B on both
@@ -33,7 +35,7 @@ xpfb fb rd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=
 
 * B out of the n tail
 xpnx nx rd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xnnx nx nx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xntn tn nx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xnnx nx nx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xntn tn nx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 .ends tail_boost

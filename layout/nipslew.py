@@ -415,8 +415,8 @@ def draw_boost(cell, x0, y0):
     column = Column(cell, x0 + 0.5,
                     ["fb", "fa", "tn", "tp", "vss", "vdd", "ru", "rd", "psrc", "nsrc",
                      "vsubn", "vsubp", "vlimn", "vlimp", "nx"], "right", internal=("nx",))
-    mirror = span(10, 2)
-    width = mirror + 2 * WELL_OFFSET
+    mirror = 2 * span(2, 2) + span(1, 2)
+    width = max(mirror, span(8, 2)) + 2 * WELL_OFFSET
     middle = column.right + 0.3 + width / 2
 
     # n limiter, subtraction and n mirror row
@@ -435,16 +435,25 @@ def draw_boost(cell, x0, y0):
 
     # p mirror row, subtraction and limiter in one vdd well
     y = nring.box.top + WELL_OFFSET
-    prow = mos(cell, middle - mirror / 2, y, "p", 2, 2,
-               ["vdd", "tp", "vdd", "fa", "vdd", "rd", "vdd", "fb", "vdd", "nx", "vdd"], ["rd"] * 10, reach=0.3)
-    diode(cell, prow, "rd")
-    y = prow.box.top
+    # one 4 um finger per device as in the schematic: the pMOS model's bin
+    # at 2 um fingers and L = 2 um carries five times the current at 4.5 V
+    # of drain that it carries at 1 V, which latched the boost on
+    x = middle - mirror / 2
+    prow = []
+    for nets in (["tp", "vdd", "fa"], ["rd", "vdd", "fb"], ["nx", "vdd"]):
+        prow.append(mos(cell, x, y, "p", 4, 2, nets, ["rd"] * (len(nets) - 1), reach=0.3))
+        x = prow[-1].box.right
+    # the diode's drain is the row's end strip, so it meets its gate bar from the side
+    rd_strip, rd_bar = strips(prow[1], "rd")[0], bars(prow[1], "rd")[0]
+    shape(cell, MET1, rd_strip.left, rd_strip.top - 0.3, rd_strip.right, rd_bar.top)
+    shape(cell, MET1, rd_strip.left, rd_bar.bottom, rd_bar.left + 0.3, rd_bar.top)
+    y = prow[0].box.top
     psub = []
     for _ in range(2):
         psub.append(mos(cell, middle - span(1, 20) / 2, y, "p", 1, 20, ["vdd", "rd"], ["vsubp"]))
         y = psub[-1].box.top
     plimit = mos(cell, middle - span(3, 1) / 2, y, "p", 1, 1, ["vdd", "psrc", "vdd", "psrc"], ["vlimp"] * 3)
-    vwell = well(cell, prow.box + psub[0].box + plimit.box, "vdd")
+    vwell = well(cell, prow[0].box + prow[-1].box + psub[0].box + plimit.box, "vdd")
 
     # straps into the column
     column.strap(nlimit, "vss", 0, nring.pins["vss"][2:3])
@@ -457,10 +466,12 @@ def draw_boost(cell, x0, y0):
     for index, net in enumerate(["vss", "rd", "nx", "tn"]):
         column.strap(nrow, net, index)
     column.bar(nrow, "ru")
-    column.strap(prow, "vdd", 0, vwell.pins["vdd"][2:3])
-    for index, net in enumerate(["tp", "fa", "fb", "nx"]):
-        column.strap(prow, net, index + 1)
-    column.bar(prow, "rd")
+    column.strap(prow[0], "vdd", 0, strips(prow[1], "vdd") + strips(prow[2], "vdd") + vwell.pins["vdd"][2:3])
+    for index, (part, net) in enumerate([(0, "tp"), (0, "fa"), (1, "fb"), (2, "nx")]):
+        column.strap(prow[part], net, index + 1)
+    column.bar(prow[0], "rd")
+    column.bar(prow[1], "rd")
+    column.bar(prow[2], "rd")
     for row in psub:
         column.strap(row, "vdd", 0)
         column.strap(row, "rd", 1)
