@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup run test pytest signoff pending gds crossings clean
+.PHONY: all setup run test pytest signoff pending gds crossings schematic clean
 
 all: run
 
@@ -41,6 +41,14 @@ signoff: setup gds
 # once-only runs outside the locked corners; results go into the design notes
 crossings: setup gds
 	signoff run crossings/crossings.toml
+
+# the schematic with its estimated wire loads at the locked corners, for the
+# README's schematic column: nipslew.toml without its layout and fault
+schematic: setup
+	@mkdir -p build
+	sed -e '/^layout = /d' -e '/^parasitics = /d' -e 's#"ip/{cell}.spice"#"ip/{cell}_wires.spice"#' \
+	    -e '/^\[\[fault\]\]/,$$d' signoff/nipslew.toml > build/schematic.toml
+	signoff run build/schematic.toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -84,7 +84,8 @@ closed loop is stable in every transient run (small steps at vdd/2 ring and
 settle), and the phase in the integrator band is near -90 degrees wherever it
 was read. The loop measurement therefore reads the phase from the band where
 ``|L|`` falls through 100 and unwraps from there, and the open-loop gain row uses
-the magnitude at 1 Hz. The cause was not found; it stays open. During the
+the magnitude at 1 Hz. The cause was not found then; the section on the
+sign and size of the open-loop gain below gives it and its fix. During the
 search the class-AB pMOS and its replica were moved into wells at their own
 sources. That restored the sign at vdd/2 in one case but not in general; it
 stays because it takes the body effect out of the class-AB loop.
@@ -192,7 +193,11 @@ Attempts, each from ``signoff sim`` of the settle bench on the schematic:
    and the extracted buffer latched with the boost on at 4.8 V. Dropped.
 
 The circuit stays as it landed. The row is pending with its best figure,
-0.070% at ss_hot in large mode with the large ladder. A smaller gate charge
+0.070% at ss_hot in large mode with the large ladder (schematic). Once the
+static error at the rails was removed (section on the static error at the
+low rail), which had been of the opposite sign to the rising tail and had
+hidden part of it, the row reads 0.082% on the schematic and 0.100%
+extracted, both at ss_hot in large mode with the large ladder. A smaller gate charge
 on pu (a shorter pMOS driver, which needs the sense copy to follow its drain
 voltage near the rails) is the next step.
 
@@ -209,12 +214,43 @@ dropped: at 0.3 V in small mode at ss_cold, and once at tt, ngspice returned
 sweep points with inn volts away from out, which no closed loop allows.
 
 On the schematic both estimates agree within 0.2 dB at tt. The second one
-is negative at every common mode at ff_cold and ff_hot and positive at tt,
-ss_cold and ss_hot. The row ``dc_gain_sign`` counts such points and is
-pending. The closed loop stays stable in every transient, as a negative A
-of large magnitude puts a slow right-half-plane pole under the dominant
-one. The devices that make the net conductance at pu and pd negative at the
-fast corners were not identified in this round.
+was negative at every common mode at ff_cold and ff_hot and positive at tt,
+ss_cold and ss_hot, on the schematic and on the extracted buffer. The row
+``dc_gain_sign`` counts such points. The closed loop stayed stable in every
+transient, as a negative A of large magnitude puts a slow right-half-plane
+pole under the dominant one.
+
+Cause. Operating points of the schematic at ff_cold with the output 1 mV
+apart (short decks with an ammeter in series with each terminal of the
+devices on pu and pd, not kept) gave every device's share of the current
+balance of the pu-pd pair of nodes, which the floating class-AB source
+joins. No device had a negative output conductance. The imbalance of the
+two top cascodes, +1.03e-13 A for +1 mV at the output, was taken up by the
+body current of the floating nMOS (xnab): it has 3.6 V from drain to source,
+its body sat at vss, and its impact-ionisation current (2.09 nA at that
+point) grows as pd falls, so that it leaves the pair of nodes as a negative
+conductance. These did not change the sign: ideal top sources, the boost's
+top copies removed, the sense gates grounded, the steering pair removed, an
+ideal floating source, other widths of the class-AB control, and the
+floating pMOS's well held at a fixed voltage. Sizes tried first, each with
+the body still at vss: xnab and its replica at w = 4, L = 2 (ff_cold
+-2.2e5 at vdd/2, still negative), and at w = 6, L = 3 (negative at ff and
+then at tt too).
+
+Fix. The floating nMOS now sits in its own p-well at pd, over a deep
+n-well whose n-well ring is the floating pMOS's well at pu, so its body
+current flows from pu to pd inside the pair and no longer leaves it. Its
+replica in the bias block (xnabctl) sits in a p-well of its own at its
+source in the same way, as the class-AB loop needs: with the replica's body
+left at vss the rest current rose to 116 uA at tt. The summing stage's
+floating source, which copies the class-AB pair in the left branch, was
+given the same wells (its pMOS in a well at pm, its nMOS in a p-well at nm);
+the section on the static error at the low rail gives what that did. On the
+schematic the series-source gain at ff_cold is then 95.6 to 119 dB over the
+five common modes and four combinations (``signoff sim`` of the loop bench),
+and on the extracted buffer at ff_cold 95.2 dB at worst; no point is
+negative at any corner (figures of the main run in the README).
+``dc_gain_sign`` stays as a row that guards the fix.
 
 Rest current over mismatch
 --------------------------
@@ -234,6 +270,11 @@ against driver), not a boost left on: a remainder of 0.073 uA adds at most
 about 0.3 uA through its four copies. In small mode the rest current
 spread over 29.9 to 41.2 uA (sigma 2.81 uA) with driver sigma 2.62 uA.
 
+After the well and bias changes of the later sections, ``signoff run
+signoff/boost.toml`` reads a largest remainder of 1.2e-8 uA (tt, large mode)
+over every corner, mode and sample. Which of the changes removed the
+0.073 uA was not traced.
+
 Miller capacitors with tripled wire loads
 -----------------------------------------
 With every estimated wire load tripled (a copy of ``ip/wire_loads.spice``,
@@ -242,13 +283,13 @@ large mode, small ladder (tt 49.5, ss_cold 59.8, ss_hot 50.6, ff_cold
 49.2). At ff_hot: 25 x 25 um capacitors gave 47.8 deg, a 60 um lead resistor
 45.2 deg, both together 49.3 deg, and 27 x 27 um capacitors 50.3 deg, but
 the last pushed the small-panel fall to 1.99 us at ss_hot against 2.0 us
-and the tail with the small ladder to 0.19%. Nothing was changed; the item
-is pending.
+and the tail with the small ladder to 0.19%. Nothing was changed then; the
+capacitors grew to 24 x 24 um later (section on the subtraction devices).
 
 Layout
 ------
-``layout/nipslew.py`` draws the buffer flat in one cell of 252 x 129 um
-(32,580 um2) and writes ``build/gds/nipslew.gds``. The lower row holds the
+``layout/nipslew.py`` draws the buffer flat in one cell, 252 x 129 um
+(32,580 um2) in this first form, and writes ``build/gds/nipslew.gds``. The lower row holds the
 input stage, the tail boost and the output stage, the upper row the bias
 and the summing stage, and every block brings its ports as met2 pins to the
 routing channel between the rows, where each net has one met3 track; the
@@ -262,6 +303,18 @@ as more, narrower fingers than the schematic writes (the input pairs as
 four 1 um fingers); LVS merges parallel fingers and compares total widths,
 so it does not see this. The extracted netlist carries the drawn fingers,
 and the boost mirror's fingers were the cause of the latch described next.
+
+For the fix of the gain's sign the script draws three isolated p-wells:
+deep n-well 1.83 um beyond the device and its p-tap, under an n-well ring
+0.4 um outside and 1.03 um inside its edge (the kit's rules in Magic's
+deck). Each ring overlaps the well of the matching floating pMOS, which
+gives it its net and its taps (pu for the class-AB pair, pabrep for the
+control replicas, pm for the summing stage's floating source), and every
+other n-well stays 4.5 um away. The summing stage's floating source is
+drawn in its own region after the output stage, since the deep n-well and
+its spacing did not fit in the summing stage's rows; pm and nm reach it
+through the channel. The cell grew to 255 x 137 um (34,942 um2), with the
+Miller capacitors at 24 x 24 um and the two new bias diodes.
 
 Extraction
 ----------
@@ -300,8 +353,9 @@ device in both). The main configuration
 simulates the extracted buffer at every row since then; its figures are in
 the README.
 
-Figures of the extracted buffer (``signoff run signoff/nipslew.toml``):
-every locked row is met at every corner. The phase margin is 50.5 deg at
+Figures of that extracted buffer (``signoff run signoff/nipslew.toml``,
+before the well and bias changes of the later sections; the current figures
+are in the README): every locked row is met at every corner. The phase margin is 50.5 deg at
 worst (ff_hot, large mode, small ladder), the DC gain 74.4 dB (ff_hot),
 the large-panel rise 1.52 us (ss_hot) and fall 1.63 us (ff_hot), the
 quiescent current 15.1 and 37.5 uA at tt, and the offset sigma 1.81 mV at
@@ -327,45 +381,54 @@ them.
 
 Crossings
 ---------
-``make crossings`` runs ``crossings/crossings.toml`` on the extracted buffer
-(the GDS of this round, with the boost mirror at 4 um fingers): ss devices
-with low resistors and capacitors at -30 and 85 C (``ss_rclow_*``), ff with
-high ones (``ff_rchigh_*``), ff at 85 C and 4.5 V, iref at 0.9 and 1.1 uA
-at tt and at the matching slow and fast corners, and ``small`` left open
-(1e15 Ohm on the pin). It ended SIGNOFF FAIL, with three rows missed. Worst
-figure of each case (settling in us, line-end error and start-up error (pwr up) in
-mV, tail in %, margin in deg, gain in dB, rest current in uA):
+``make crossings`` runs ``crossings/crossings.toml`` on the extracted buffer:
+ss devices with low resistors and capacitors at -30 and 85 C
+(``ss_rclow_*``), ff with high ones (``ff_rchigh_*``), ff at 85 C and 4.5 V,
+iref at 0.9 and 1.1 uA at tt and at the matching slow and fast corners, and
+``small`` left open (1e15 Ohm on the pin). Each case runs settle (all four
+combinations), loop and powerup.
+
+The first run, on the GDS with the boost mirror at 4 um fingers and before
+the well and bias changes, ended SIGNOFF FAIL with three rows missed: the
+small-panel fall at ff, 85 C and 4.5 V never entered its 4.1 mV band (the
+output rested 4.68 mV below its input at 0.2 V, the static error of the
+section below), ``settle_tail`` up to 0.127%, and ``iq_large`` at 16.5 uA
+with iref at 1.1 uA.
+
+The run on the current GDS (isolated floating nMOS, subtraction gates on
+their own diodes, 24 x 24 um Miller capacitors) also ends SIGNOFF FAIL, with
+two rows missed. Worst figure of each case (settling in us, line-end error
+and start-up error (pwr up) in mV, tail in %, margin in deg, gain in dB,
+rest current in uA):
 
 ==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
 case                large  large  small  small  line  tail   PM    gain  pwr   iq
                     rise   fall   rise   fall   end                      up
 ==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
-tt                  1.28   1.26   1.13   1.10   1.47  0.058  56.4  92.0  0.16  15.1
-ss_rclow_cold       1.07   1.12   0.97   0.94   0.37  0.043  52.8  95.6  0.11
-ss_rclow_hot        1.31   1.18   1.02   1.22   2.69  0.093  48.9  83.1  1.08
-ff_rchigh_cold      1.21   1.30   1.02   0.90   0.66  0.032  64.6  86.4  0.03
-ff_rchigh_hot       1.45   1.69   1.29   1.50   4.24  0.115  59.9  74.4  1.68
-ff_hot_4v5          1.22   1.20   1.43   7.4    4.74  0.127  49.0  80.0  1.94
-tt_iref_low         1.34   1.32   1.20   1.16   1.17  0.058  54.9  93.1  0.14  13.6
-tt_iref_high        1.23   1.21   1.07   1.04   1.12  0.059  57.9  90.9  0.19  16.5
-ss_hot_iref_low     1.59   1.46   1.39   1.40   2.16  0.092  57.0  85.1  0.60
-ff_cold_iref_high   0.99   1.03   0.80   0.88   0.60  0.033  56.5  86.5  0.04
-tt_small_open       1.28   1.26                 1.46  0.058  56.4  98.4  0.09  15.1
+tt                  1.48   1.42   1.11   1.03   0.43  0.064  56.8  90.8  0.03  15.3
+ss_rclow_cold       1.24   1.23   1.05   0.98   0.32  0.047  51.5  96.4  0.02
+ss_rclow_hot        2.74   1.31   1.14   1.17   0.51  0.101  48.3  83.1  0.06
+ff_rchigh_cold      1.39   1.46   1.55   1.18   0.31  0.034  65.9  95.2  0.02
+ff_rchigh_hot       1.67   1.61   1.48   1.20   0.58  0.080  62.9  78.6  0.09
+ff_hot_4v5          1.41   1.28   1.18   1.18   0.64  0.099  48.9  79.2  0.09
+tt_iref_low         1.55   1.51   1.21   1.13   0.54  0.063  55.6  91.7  0.03  13.8
+tt_iref_high        1.42   1.35   1.03   0.95   0.34  0.064  57.9  89.9  0.03  16.8
+ss_hot_iref_low     1.87   1.63   1.74   1.24   0.74  0.099  59.8  85.1  0.05
+ff_cold_iref_high   1.15   1.15   0.95   0.75   0.27  0.035  55.2  94.6  0.02
+tt_small_open       1.48   1.42                 0.43  0.064  56.8  95.2  0.03  15.3
 ==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
 
-With the pin open the buffer runs in large mode at 15.1 uA, as with the pin
-driven low, and the small-panel rows do not apply. The misses:
+With the pin open the buffer runs in large mode at 15.3 uA, as with the pin
+driven low, and the small-panel rows do not apply. No gain point is negative
+in any case. The misses:
 
-- ``settle_small_fall`` at ff, 85 C and 4.5 V: the fall never enters the
-  band (7.4 us is the whole line). The output rests 4.68 mV below its input
-  at 0.2 V, and the band at 4.5 V is 4.1 mV. It is a static error, not a
-  slow edge: an operating point at that corner in small mode reads -4.9 mV
-  at 0.2 V, -2.0 mV at vdd/2 and -3.7 mV at vdd-0.2 V (extracted). See the
-  next section. Pending as ``crossing_ff_hot_4v5``.
-- ``settle_tail`` up to 0.127% (ff at 4.5 V), as at the locked corners.
-- ``iq_large`` 16.5 uA with iref at 1.1 uA: the rest current follows iref
-  (13.6, 15.1 and 16.5 uA at 0.9, 1.0 and 1.1 uA); the 16 uA limit holds
+- ``settle_tail`` up to 0.101% (ss devices with low resistors and
+  capacitors at 85 C), as at the locked corners.
+- ``iq_large`` 16.8 uA with iref at 1.1 uA: the rest current follows iref
+  (13.8, 15.3 and 16.8 uA at 0.9, 1.0 and 1.1 uA); the 16 uA limit holds
   for the 1.0 uA the specification names. Not a fault.
+
+The small-panel fall at ff, 85 C and 4.5 V now settles in 1.18 us.
 
 An earlier run on the schematic with estimated wire loads, with the loop
 bench's old stepped DC sweep, met every settling row everywhere (large
@@ -398,8 +461,63 @@ and the extracted loop bench at ff_hot):
    sources, and the longer cascode's gate capacitance lowers the pole
    there.
 
-Both were dropped; the cascodes stay at L = 1 um. Making the left branch
-copy the right one's voltages (nm at the level of pd) is the next step.
+Both were dropped; the cascodes stay at L = 1 um.
+
+3. The floating source of the left branch (between pm and nm) now has the
+   wells of the class-AB pair that it copies: its pMOS in a well at pm
+   (it was at vdd, while the class-AB pMOS sits in a well at pu) and its
+   nMOS in a p-well at nm over a deep n-well (it was at vss, where the
+   class-AB nMOS had sat too until the fix of the gain's sign). With
+   mismatched bodies the two floating sources need different voltages for
+   the same current, pm stood away from pu, and the top cascodes turned
+   that into the error. Once the class-AB nMOS moved into its own p-well,
+   the mismatch grew and the small-panel fall at ff_hot never settled
+   (7.4 us, line-end error 5.7 mV, schematic). With both pairs alike the
+   line-end error at ff_hot is 1.07 mV on the schematic (4.65 mV before)
+   and 1.27 mV extracted (4.23 mV before), and the small-panel fall at
+   ff_hot takes 0.99 us (schematic).
+
+Attempt 3 fixed the error at its cause; the cascodes stay at L = 1 um.
+
+Subtraction devices kicking the bias lines
+------------------------------------------
+With the static error gone, the first main run of the extracted buffer
+missed the project row on the large-panel partial rise at ss_hot (6.35 us
+against 5.0 us; it had been 3.74 us), and the large-panel rise took 2.83 us
+there. The error after the rising edge (schematic with wire loads, ss_hot,
+a short deck with the bias lines and boost nodes saved, not kept) fell
+to 0.79 mV 5 us after the edge and then rose again to 2.24 mV a microsecond
+later. At that moment the sense current fell below the subtraction current,
+ru fell from 0.69 to 0.2 V and the subtraction nMOS left saturation; its
+gate is vbn, which dipped by 11 mV and took the n tail current with it.
+Half a microsecond earlier the boost had turned off, rd had jumped to
+4.38 V, and the subtraction pMOS had kicked vbp by 7 mV the same way. The
+earlier static error, 1 to 2 mV of the opposite sign at the top, had hidden
+the bump.
+
+With the subtraction gates held by ideal sources the bump was gone, and
+with every bias line held by ideal sources the rest of the tail stayed as
+it was, so the tail itself does not come from the bias lines. Fix: each
+subtraction gate has a diode of its own in the bias block, one unit each
+(``vsubn`` and ``vsubp``), so that the kick stays on a node that biases
+nothing else. The partial rise at ss_hot came back to 3.45 us on the
+schematic. The rest current rose by the two units, to 15.3 uA at tt in
+large mode and 38.1 uA in small mode (schematic).
+
+The next main run found the phase margin at ff_hot, vdd/2, large mode and
+small ladder at 43.1 deg on the extracted buffer (limit 45), where both
+pairs work and the crossover is highest (1.23 MHz). On the schematic with
+wire loads (``signoff sim`` of the loop bench at ff_hot) the margin there
+was 48.5 deg with both subtraction gates on vbn and vbp, 49.3 deg with only
+the pMOS one on its own diode, 47.7 deg with only the nMOS one, and
+46.8 deg with both; MOS capacitors of 125 and 250 fF on the new gate nodes
+changed nothing. The triode subtraction nMOS at rest had carried the sense
+signal at ru into vbn, a path that lowered the crossover; the same path
+made the bump. The Miller capacitors went from 22 x 22 to 24 x 24 um:
+schematic margin at ff_hot 53.9 deg (23 x 23: 50.4 deg, 25 x 25: 57.5 deg
+but a small-panel rise of 1.90 us at ss_hot), small-panel rise at ss_hot
+1.44 us, partial rise 3.56 us; extracted margin at ff_hot 50.5 deg
+(``signoff sim`` of the loop bench).
 
 Deck parameters
 ---------------

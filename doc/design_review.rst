@@ -70,7 +70,7 @@ Plan review
      - A pull-down of about 50 nA, mirrored from iref, holds an open pin low.
      - The crossing ``tt_small_open`` of ``make crossings`` (settle, loop,
        powerup and quiescent with the pin on 1e15 Ohm), on the extracted
-       buffer: large mode at 15.1 uA, as with the pin driven low (design
+       buffer: large mode at 15.3 uA, as with the pin driven low (design
        notes, crossings).
    * - R7
      - A leftover phrase in the ladder sentence of the plan.
@@ -121,17 +121,22 @@ Review of the first landing and of the layout and model plan
        about 5 us, close to the 0.1% band at ss_hot.
      - Cause found (gate charge of pu and of the bottom mirror while the
        ladder current decays); four attempts recorded in the design notes,
-       none met the row at every corner. Pending with 0.070%.
+       none met the row at every corner. Pending with 0.100% extracted
+       (ss_hot, large mode, large ladder).
      - Settle figure ``tail_pct``, project row ``settle_tail`` (every corner,
        four mode and load combinations), tests in ``tests/test_settle.py``.
    * - V2
      - The open-loop gain is a ratio of two small conductances whose sign
        can flip.
-     - Second estimate at fixed common mode; it is negative at the ff
-       corners. The devices are not identified yet.
+     - Second estimate at fixed common mode; it was negative at the ff
+       corners. Device found: the body (impact-ionisation) current of the
+       floating class-AB nMOS, at 3.6 V drain-source with its body at vss.
+       Fixed by a p-well of its own at pd over a deep n-well, with its
+       replica and the summing stage's floating source alike (design notes,
+       sign and size of the open-loop gain).
      - Figures ``gain_ac_db``, ``gain_dc_db`` and ``negative_points`` of the
        loop bench, ``gain_db`` the lower estimate, project row
-       ``dc_gain_sign`` (pending).
+       ``dc_gain_sign`` on the extracted buffer.
    * - V3
      - Gain and margin were not read at 0.2 V and vdd-0.2 V.
      - The loop bench reads five common modes and keeps the worst.
@@ -139,8 +144,9 @@ Review of the first landing and of the layout and model plan
    * - V4
      - Rest current spreads by 10% over mismatch with nothing to show
        whether the boost is on.
-     - Largest boost remainder at rest 0.073 uA at tt; the spread follows
-       the driver currents (design notes, rest current over mismatch).
+     - Largest boost remainder at rest 0.073 uA at tt in the first run,
+       1.2e-8 uA after the well and bias changes; the spread follows the
+       driver currents (design notes, rest current over mismatch).
      - ``signoff/boost.toml``, bench ``boost_rest``, row ``boost_rest``
        (30 samples, both modes, every corner, schematic).
    * - P1
@@ -159,8 +165,10 @@ Review of the first landing and of the layout and model plan
      - The phase margin has no room for extraction.
      - With tripled wire loads the worst margin is 44.0 deg; the capacitor
        sizes that reach 50 deg break the small-panel fall, so nothing was
-       changed before drawing. The drawn and extracted buffer gives
-       50.5 deg at worst (ff_hot, large mode, small ladder).
+       changed before drawing. The drawn and extracted buffer gave
+       50.5 deg at worst (ff_hot, large mode, small ladder); after the
+       subtraction gates got their own diodes it fell to 43.1 deg, and
+       24 x 24 um Miller capacitors bring it back to 50.5 deg.
      - Loop bench on a copy with tripled wire loads (design notes); row
        phase_margin on the extracted buffer.
    * - P3

@@ -1,6 +1,6 @@
 * bias from the reference current, with the panel-mode switch
 
-.subckt bias iref small vbn vbp vcn vcp vabp vabn vlimp vdd vss
+.subckt bias iref small vbn vbp vcn vcp vabp vabn vlimp vsubn vsubp vdd vss
 
 * reference diode, four units of 0.25 uA, drawn as four 1 um fingers like
 * every copy: a single 4 um finger gave about 10% less current per unit
@@ -24,6 +24,15 @@ xpvbp vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2
 xpvbn vbn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xnvbn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
+* the boost's subtraction gates, one unit each on a diode of their own:
+* on the shared vbn and vbp the subtraction devices, which leave
+* saturation whenever the sense current falls below them, kicked the
+* input tails by 11 mV and left a bump of 1.7 mV in the settling tail
+xpvsn vsubn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xnvsn vsubn vsubn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xnvsp vsubp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xpvsp vsubp vsubp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
 * cascode gates, one overdrive above the cascode gate-source voltage
 xpvcn vcn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xnvcn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
@@ -39,7 +48,10 @@ xnvabp vabp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3
 xpabrep pabrep pabrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xpabctl vabp vabp pabrep pabrep sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xpvabn vabn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xnabctl vabn vabn nabrep vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* the n control replica in its own p-well at nabrep, as the floating nMOS
+* sits in one at pd: left with its body at vss, its body effect put the
+* large-mode rest current at 116 uA at tt
+xnabctl vabn vabn nabrep nabrep sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xnabrep nabrep nabrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 .ends bias

@@ -2,10 +2,14 @@
 
 .subckt output_stage pu pd out fb fd vabp vabn vdd vss
 
-* floating class-AB control; the pMOS sits in its own well at pu, as
-* its replica in the bias block does
+* floating class-AB control; each device sits in its own well at its
+* source, as its replica in the bias block does. The nMOS carries 3.6 V
+* drain-source, and its substrate (impact-ionisation) current grows as pd
+* falls: into vss it was a negative conductance at pd that turned the
+* open-loop gain negative at ff; its isolated p-well at pd keeps it
+* between pu and pd
 xpab pd vabp pu pu sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xnab pu vabn pd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xnab pu vabn pd pd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * drivers, about 10 uA quiescent in large mode for the small-ladder
 * margin; fingers as wide as the boost sense devices, because narrow 5 V
@@ -15,10 +19,12 @@ xpdrv out pu vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=40 ad=24 as=25 pd=
 xndrv out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=40 ad=12 as=12.6 pd=64 ps=66
 
 * miller capacitors into the cascode sources, each with a lead-zero
-* resistor above the large-mode driver 1/gm
+* resistor above the large-mode driver 1/gm; 24 x 24 um for the margin
+* at ff_hot and vdd/2, where both pairs work (22 x 22 gave 43 deg once
+* the boost's subtraction gates had diodes of their own)
 xrzt out czt vss sky130_fd_pr__res_high_po_0p69 l=45
-xcct fb czt sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcct fb czt sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xrzb out czb vss sky130_fd_pr__res_high_po_0p69 l=45
-xccb fd czb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xccb fd czb sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 .ends output_stage

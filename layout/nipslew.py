@@ -4,6 +4,7 @@ import klayout.db as db
 
 # gds layer, datatype
 NWELL = (64, 20)
+DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -41,6 +42,13 @@ TAP_WIDTH = 0.29
 TAP_BAND = TAP_WIDTH + 2 * MARGIN
 WELL_ENCLOSURE = 0.15
 WELL_HALO = 1.0
+# an isolated p-well: deep n-well this far outside its devices and tap, under an
+# n-well ring 0.4 um outside and 1.03 um inside the deep n-well's edge
+ISO_GAP = 0.4
+ISO_OUTSIDE = 0.4
+ISO_INSIDE = 1.03
+# a deep n-well keeps 4.5 um from every n-well that does not surround it
+DEEP_SPACE = 4.5
 PASSIVE_HALO = 0.6
 
 
@@ -207,6 +215,18 @@ def well(cell, box, net, sides="lrbt"):
     shape(cell, HVI, part.box)
     part.pins = taps.pins
     return part
+
+
+def isolated(cell, inner):
+    # deep n-well under the devices and tap in inner; the n-well ring has no tap of its
+    # own and must overlap a tapped well, whose net it then takes
+    deep = shape(cell, DNWELL, inner.enlarged(ISO_INSIDE + ISO_GAP, ISO_INSIDE + ISO_GAP))
+    outer, hole = deep.enlarged(ISO_OUTSIDE, ISO_OUTSIDE), deep.enlarged(-ISO_INSIDE, -ISO_INSIDE)
+    shape(cell, NWELL, outer.left, outer.bottom, outer.right, hole.bottom)
+    shape(cell, NWELL, outer.left, hole.top, outer.right, outer.top)
+    shape(cell, NWELL, outer.left, hole.bottom, hole.left, hole.top)
+    shape(cell, NWELL, hole.right, hole.bottom, outer.right, hole.top)
+    return deep, outer
 
 
 def cap(cell, x, y, w, l, top, bottom):
@@ -495,7 +515,7 @@ def via(cell, box):
 
 
 def draw_output(cell, x0, y0):
-    top = y0 + 52.0
+    top = y0 + 54.0
     left = x0 + 14.1
     channel = {net: x0 + 3.2 + 1.6 * i for i, net in enumerate(["pd", "nsrc", "rd", "vabn", "vabp", "pu"])}
     pins = {}
@@ -539,18 +559,25 @@ def draw_output(cell, x0, y0):
         via(cell, db.DBox(channel[net], hop, channel[net] + 0.6, hop + 0.4))
         shape(cell, MET2, channel[net], hop, channel[net] + 0.6, top)
 
-    # class-ab pair between the driver rows
+    # class-ab pair between the driver rows; the nmos sits in its own p-well at pd, so
+    # that its substrate current at 3.6 V drain-source flows to pd and not to vss (a
+    # falling pd would otherwise draw more of it and make the gain's sign flip), over a
+    # deep n-well whose ring joins the pmos well at pu
     middle = upper.box.top
-    nab = mos(cell, left + 3.0, middle + 2.0, "n", 2, 1, ["pd", "pu"], ["vabn"])
-    pab = mos(cell, left + 6.84, middle + 1.84, "p", 4, 1, ["pd", "pu"], ["vabp"])
+    ring_bottom = middle + WELL_HALO
+    inner_bottom = ring_bottom + ISO_OUTSIDE + ISO_INSIDE + ISO_GAP
+    nab_tap = tap(cell, left + 4.3, inner_bottom, 1.98, "p", "pd")
+    nab = mos(cell, left + 4.3, nab_tap.box.top, "n", 2, 1, ["pd", "pu"], ["vabn"])
+    deep, iso = isolated(cell, nab.box + nab_tap.box)
+    pab = mos(cell, iso.right - 1.0 + WELL_ENCLOSURE + TAP_BAND, ring_bottom + WELL_ENCLOSURE + TAP_BAND,
+              "p", 4, 1, ["pd", "pu"], ["vabp"])
     pab_well = well(cell, pab.box, "pu")
     well_bottom, well_top, well_left = pab_well.pins["pu"][:3]
 
     strip = nab.pins["pd"][0]
     shape(cell, MET1, strip.left, top_bar.bottom, strip.right, strip.bottom)
     strip = nab.pins["pu"][0]
-    shape(cell, MET1, strip.left, middle + 1.6, strip.right, strip.bottom)
-    shape(cell, MET1, strip.left, middle + 1.6, well_left.right, middle + 2.0)
+    shape(cell, MET1, strip.left, strip.bottom, well_left.right, strip.bottom + 0.4)
     bar = nab.pins["vabn"][0]
     shape(cell, MET1, channel["vabn"], bar.bottom, bar.left, bar.top)
     via(cell, db.DBox(channel["vabn"], bar.bottom, channel["vabn"] + 0.6, bar.top))
@@ -571,7 +598,7 @@ def draw_output(cell, x0, y0):
     shape(cell, MET2, channel["pu"], well_top.bottom - 0.1, channel["pu"] + 0.6, top)
 
     # pmos driver and sense finger in one well
-    y = pab_well.box.top + WELL_HALO + WELL_ENCLOSURE + TAP_BAND
+    y = max(pab_well.box.top + WELL_HALO, deep.top + DEEP_SPACE) + WELL_ENCLOSURE + TAP_BAND
     strips = ["vdd", "out"] * 20 + ["vdd"]
     psense = mos(cell, left, y, "p", 2, 1, ["psrc", "ru"], ["pu"], below=("pu",), reach=4.7)
     pdrv = mos(cell, psense.box.right, y, "p", 2, 1, strips, ["pu"] * 40, below=("pu",), reach=4.7)
@@ -605,8 +632,8 @@ def draw_output(cell, x0, y0):
     # lead resistors and miller capacitors; the resistor implants need 0.84 um between them
     rzt = res(cell, trunk.right + 0.2, y0 + TAP_BAND, 45, "czt", "out")
     rzb = res(cell, rzt.box.right + 0.3, y0 + TAP_BAND, 45, "czb", "out")
-    ccb = cap(cell, rzb.box.right, y0 + TAP_BAND, 22, 22, "fd", "czb")
-    cct = cap(cell, rzb.box.right, ccb.box.top, 22, 22, "fb", "czt")
+    ccb = cap(cell, rzb.box.right, y0 + TAP_BAND, 24, 24, "fd", "czb")
+    cct = cap(cell, rzb.box.right, ccb.box.top, 24, 24, "fb", "czt")
 
     end = rzt.pins["out"][0]
     shape(cell, MET1, trunk.left, end.bottom, rzb.pins["out"][0].right, end.top)
@@ -850,24 +877,62 @@ def draw_bias(cell, x0, y0):
         [(1.5, 20, ["vss", "nswitch"], ["iref"]), (1, 20, ["vss", "vlimp"], ["iref"]), (1, 20, ["vss", "vbn"], ["vbn"]),
          (1, 20, ["vss", "vcp"], ["vbn"]), (1, 20, ["vss", "vabp"], ["vbn"])],
         [(0.5, 20, ["vss", "vcn"], ["vcn"]), (0.42, 20, ["small", "npull", "vss"], ["iref"] * 2),
-         (1, 0.5, ["smallb", "vss"], ["small"]), (2, 1, ["vabn", "nabrep"], ["vabn"]),
-         (1, 1, ["nabrep", "vss"], ["nabrep"])],
+         (1, 0.5, ["smallb", "vss"], ["small"]), (1, 20, ["vss", "vsubn"], ["vsubn"]),
+         (1, 20, ["vss", "vsubp"], ["vbn"])],
     ]
     pmos = [
         [(1, 20, ["vdd", net], ["vbp"]) for net in ("vbp", "vbn", "vcn", "vabn")],
         [(1, 20, ["vdd", "vlimp"], ["vlimp"]), (1, 16, ["vdd", "vcp"], ["vcp"]),
          (1, 0.5, ["vdd", "smallb"], ["small"]), (2, 0.5, ["vbp", "nswitch"], ["smallb"]),
-         (2, 1, ["vdd", "pabrep"], ["pabrep"])],
+         (2, 1, ["vdd", "pabrep"], ["pabrep"]), (1, 20, ["vdd", "vsubn"], ["vbp"]),
+         (1, 20, ["vdd", "vsubp"], ["vsubp"])],
     ]
     control = [[(2, 1, ["pabrep", "vabp", "pabrep"], ["vabp"] * 2)]]
-    ports = ["iref", "small", "vbn", "vbp", "vcn", "vcp", "vabp", "vabn", "vlimp", "vdd", "vss"]
+    ports = ["iref", "small", "vbn", "vbp", "vcn", "vcp", "vabp", "vabn", "vlimp", "vsubn", "vsubp", "vdd", "vss"]
     block = Block(cell, x0, y0, ports, nmos + pmos + control)
 
     # nmos ladder, vdd well above it, the replica's own well beside that
     substrate = block.substrate(nmos)
     upper, ring = block.nwell(block.left, substrate.top, "vdd", pmos)
     replica, _ = block.nwell(upper.box.right, substrate.top, "pabrep", control, fit=True)
-    return block.finish([substrate, upper.box, replica.box], ring)
+    nrep = draw_nreplica(cell, replica.box.enlarged(-WELL_HALO, -WELL_HALO), substrate, y0)
+    part = block.finish([substrate, upper.box, replica.box, nrep.box], ring)
+    part.add("vabn", nrep.pins["vabn"][0])
+    return part
+
+
+def draw_nreplica(cell, pwell, substrate, y0):
+    # the n control replica in its own p-well at nabrep, whose deep n-well ring joins
+    # the p replica's well, and the driver replica beside it on the substrate
+    ring_left, ring_bottom = pwell.right - 1.0, substrate.top + WELL_HALO
+    inner = ring_left + ISO_OUTSIDE + ISO_INSIDE + ISO_GAP
+    ctl_tap = tap(cell, inner, ring_bottom + ISO_OUTSIDE + ISO_INSIDE + ISO_GAP, 1.98, "p", "nabrep")
+    ctl = mos(cell, inner, ctl_tap.box.top, "n", 2, 1, ["vabn", "nabrep"], ["vabn"])
+    deep, iso = isolated(cell, ctl.box + ctl_tap.box)
+    rep = mos(cell, iso.right + WELL_HALO, substrate.top, "n", 1, 1, ["nabrep", "vss"], ["nabrep"])
+    if rep.box.right > substrate.right:
+        raise ValueError("the driver replica does not fit above the substrate's last tap")
+
+    # diodes: each drain strip rises into its gate bar
+    for part, net in ((ctl, "vabn"), (rep, "nabrep")):
+        strip, bar = part.pins[net][0], part.pins[net][1]
+        shape(cell, MET1, strip.left, strip.top - 0.1, strip.right, bar.top)
+    strip, metal = ctl.pins["nabrep"][0], ctl_tap.pins["nabrep"][0]
+    shape(cell, MET1, strip.left, metal.bottom, strip.right, strip.bottom)
+    strip = rep.pins["vss"][0]
+    shape(cell, MET1, strip.left, substrate.top - MARGIN - 0.29, strip.right, strip.bottom)
+    strip = rep.pins["nabrep"][0]
+    shape(cell, MET1, strip.left, strip.top - 0.1, strip.right, metal.top)
+    shape(cell, MET1, metal.right - 0.1, metal.bottom, strip.right, metal.top)
+
+    # vabn leaves on met3 down to a pin at the block's bottom edge
+    bar = ctl.pins["vabn"][1]
+    riser = db.DBox(bar.left, bar.bottom, bar.right, bar.bottom + 0.6)
+    stack(cell, riser, 1, 3)
+    shape(cell, MET3, bar.left, y0, bar.right, riser.top)
+    part = Part(db.DBox(pwell.right, substrate.top, rep.box.right, iso.top + WELL_HALO))
+    part.add("vabn", db.DBox(bar.left, y0, bar.right, y0 + 1.0))
+    return part
 
 
 def draw_summing(cell, x0, y0, mirror=(4, 12)):
@@ -878,7 +943,7 @@ def draw_summing(cell, x0, y0, mirror=(4, 12)):
         [dummy(2, 1, "vss"), (2, 1, ["nm", "fc", "nm", "fc", "nm"], ["vcn"] * 4),
          (2, 1, ["pd", "fd", "pd", "fd", "pd"], ["vcn"] * 4), dummy(2, 1, "vss"),
          dummy(half, length, "vss"), (half, length, ["fc", "vss", "fd", "vss", "fc"], ["nm"] * 4),
-         dummy(half, length, "vss"), (2, 1, ["pm", "nm"], ["vfn"])],
+         dummy(half, length, "vss")],
     ]
 
     # top sources in two rows, each row the other mirrored
@@ -886,20 +951,76 @@ def draw_summing(cell, x0, y0, mirror=(4, 12)):
         [(1, 20, ["fa", "vdd", "fb", "vdd", "fa", "vdd"], ["vbp"] * 5)],
         [(1, 20, ["fb", "vdd", "fa", "vdd", "fb", "vdd"], ["vbp"] * 5)],
         [dummy(2, 1, "vdd"), (2, 1, ["pm", "fa", "pm", "fa", "pm"], ["vcp"] * 4),
-         (2, 1, ["pu", "fb", "pu", "fb", "pu"], ["vcp"] * 4), dummy(2, 1, "vdd"), (2, 1, ["nm", "pm", "nm"], ["vfp"] * 2)],
+         (2, 1, ["pu", "fb", "pu", "fb", "pu"], ["vcp"] * 4), dummy(2, 1, "vdd")],
     ]
-    ports = ["fa", "fb", "fc", "fd", "pu", "pd", "vbp", "vcp", "vcn", "vfp", "vfn", "vdd", "vss"]
+
+    # the floating source between pm and nm is drawn beside the output stage (draw_float)
+    ports = ["fa", "fb", "fc", "fd", "pu", "pd", "pm", "nm", "vbp", "vcp", "vcn", "vdd", "vss"]
     block = Block(cell, x0, y0, ports, nmos + pmos)
     substrate = block.substrate(nmos)
     upper, ring = block.nwell(block.left, substrate.top, "vdd", pmos)
     return block.finish([substrate, upper.box], ring)
 
 
+def draw_float(cell, x0, y0):
+    # the summing stage's floating source, drawn as the output stage's class-AB pair is:
+    # each device in its own well at its source, the nmos's deep n-well ring joining the
+    # pmos well at pm, so that the pair between pm and nm matches the one between pu and pd
+    ring_left, ring_bottom = x0 + TAP_BAND + WELL_HALO, y0 + TAP_BAND + WELL_HALO
+    inner = ISO_OUTSIDE + ISO_INSIDE + ISO_GAP
+    nfl_tap = tap(cell, ring_left + inner, ring_bottom + inner, 1.98, "p", "nm")
+    nfl = mos(cell, nfl_tap.box.left, nfl_tap.box.top, "n", 2, 1, ["nm", "pm"], ["vabn"])
+    deep, iso = isolated(cell, nfl.box + nfl_tap.box)
+    pfl = mos(cell, iso.right - 1.0 + WELL_ENCLOSURE + TAP_BAND, ring_bottom + WELL_ENCLOSURE + TAP_BAND,
+              "p", 2, 1, ["nm", "pm", "nm"], ["vabp"] * 2)
+    pfl_well = well(cell, pfl.box, "pm")
+    well_bottom, well_top, well_left = pfl_well.pins["pm"][:3]
+    inside = db.DBox(x0 + TAP_BAND, y0 + TAP_BAND, pfl_well.box.right, max(iso.top, pfl_well.box.top - WELL_HALO) + 2.0)
+    sub = ring(cell, inside, "p", "vss")
+    top = sub.box.top
+    pins = {}
+
+    def rise(net, box, x):
+        # met2 from a via on box up to a pin at the top edge
+        via(cell, db.DBox(x, box.bottom, x + 0.4, box.top))
+        shape(cell, MET2, x, box.bottom, x + 0.4, top)
+        pins[net] = shape(cell, MET2, x, top - 1.0, x + PIN_WIDTH, top)
+
+    # nm: nmos strip to its tap, both pmos strips on a met2 strap, which runs left to the nmos strip
+    strip, metal = nfl.pins["nm"][0], nfl_tap.pins["nm"][0]
+    shape(cell, MET1, strip.left, metal.bottom, strip.right, strip.bottom)
+    straps = strap(cell, [pfl.pins["nm"][0], pfl.pins["nm"][1]], pfl.pins["nm"][0].bottom + 0.1,
+                   pfl.pins["nm"][0].bottom + 0.5)
+    shape(cell, MET2, strip.left, straps.bottom, straps.left, straps.top)
+    shape(cell, MET2, strip.left, straps.bottom, strip.right, top)
+    via(cell, db.DBox(strip.left, strip.bottom + 0.1, strip.right, strip.bottom + 0.6))
+    pins["nm"] = shape(cell, MET2, strip.left, top - 1.0, strip.left + PIN_WIDTH, top)
+
+    # pm: nmos strip to the pmos well's left tap, pmos strip down to its bottom tap
+    strip = nfl.pins["pm"][0]
+    shape(cell, MET1, strip.left, strip.bottom, well_left.right, strip.bottom + 0.4)
+    strip = pfl.pins["pm"][0]
+    shape(cell, MET1, strip.left, well_bottom.bottom, strip.right, strip.bottom)
+
+    bar = nfl.pins["vabn"][0]
+    rise("vabn", bar, bar.right - 0.4)
+    bar = pfl.pins["vabp"][0]
+    rise("vabp", bar, bar.left + 0.3)
+    rise("pm", well_top, well_top.right - 0.6)
+    rise("vss", sub.pins["vss"][1], sub.box.right - 1.0)
+
+    part = Part(sub.box)
+    for net, box in pins.items():
+        part.add(net, box)
+    return part
+
+
 LOWER = [(draw_input, {"vsteer": "vabn"}),
-         (draw_boost, {"vsubn": "vbn", "vsubp": "vbp", "vlimn": "iref"}),
-         (draw_output, {})]
+         (draw_boost, {"vlimn": "iref"}),
+         (draw_output, {}),
+         (draw_float, {})]
 UPPER = [(draw_bias, {}),
-         (draw_summing, {"vfp": "vabp", "vfn": "vabn"})]
+         (draw_summing, {})]
 PORTS = ["vdd", "vss", "inp", "inn", "out", "small", "iref"]
 WIDE = {"vdd": 3.0, "vss": 3.0, "out": 3.0}
 CHANNEL_TRACK = 0.6
@@ -936,7 +1057,7 @@ def draw_nipslew(layout):
     upper = place(top, UPPER, y - CHANNEL_SPACE + CHANNEL_CLEAR, 0.0)
     for part, rename in upper:
         for name, boxes in part.pins.items():
-            nets.setdefault(rename.get(name, name), []).append(("upper", boxes[0]))
+            nets.setdefault(rename.get(name, name), []).extend(("upper", box) for box in boxes)
 
     # stubs: met2 up from the lower row, met4 down from the upper row
     for name, pins in nets.items():

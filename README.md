@@ -46,58 +46,56 @@ ff at 5.5 V, -30 C and 85 C), worst case over the corners and the mode and
 load combinations each row names. The extracted column is the sign-off
 basis: `signoff run signoff/nipslew.toml` on the drawn buffer, extracted by
 Magic with its wiring capacitance (`parasitics = "c"`). The schematic
-column comes from the same benches on the schematic with estimated wire
-loads (`ip/nipslew_wires.spice`): the run of the first landing, and for the
-two loop rows `signoff sim signoff/nipslew.toml loop` at each corner once
-the loop bench read five common modes. That schematic predates the drawn
-fingers, which the schematic now carries too (about 10% more bias current,
-design notes). The extracted run is OPEN, not signed off: the rows and
-items in `signoff/pending` are still open.
+column comes from `make schematic`, the same benches on the schematic with
+estimated wire loads (`ip/nipslew_wires.spice`), same circuit. The extracted
+run is OPEN, not signed off: the rows and items in `signoff/pending` are
+still open.
 
 | Row | Limit | Schematic | Where | Extracted | Where |
 |---|---|---|---|---|---|
-| 99.9% settling, large panel, rising | 5.0 us | 1.56 us | ss_hot | 1.52 us | ss_hot |
-| 99.9% settling, large panel, falling | 5.0 us | 1.50 us | ff_hot | 1.63 us | ff_hot |
-| 99.9% settling, small panel, rising | 2.0 us | 1.29 us | ss_hot | 1.30 us | ss_hot |
-| 99.9% settling, small panel, falling | 2.0 us | 1.21 us | ss_hot | 1.39 us | ss_hot |
-| quiescent current, large panel | 16 uA | 14.5 uA | tt | 15.1 uA | tt |
-| quiescent current, small panel | 40 uA | 35.1 uA | tt | 37.5 uA | tt |
-| offset sigma at 0.3 V, 30 samples | 3.0 mV | 2.39 mV | ss_hot | 1.81 mV | ff_hot |
-| offset sigma at vdd/2, 30 samples | 3.0 mV | 1.30 mV | ss_hot | 0.90 mV | ss_hot |
-| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 2.17 mV | ss_hot | 1.41 mV | ss_hot |
-| unity-gain phase margin, five common modes | 45 deg | 49.4 deg | ff_hot | 50.5 deg | ff_hot, large mode, small ladder |
-| open-loop DC gain, five common modes | 72 dB | 74.7 dB | ff_hot, 0.2 V | 74.4 dB | ff_hot |
-| rest current change across edges | 10% | 0.28% | ss_cold | 0.28% | ss_cold |
-| output error 20 us after power-up | 10 mV | 0.56 mV | ff_hot | 1.68 mV | ff_hot, small mode |
-| line-end error, twelve-line pattern | 10 mV | 0.60 mV | tt | 1.47 mV | tt |
-| line-end error after full-swing edges | 10 mV | 1.60 mV | ff_hot | 4.23 mV | ff_hot, small mode, large ladder |
+| 99.9% settling, large panel, rising | 5.0 us | 1.56 us | ss_hot | 2.82 us | ss_hot |
+| 99.9% settling, large panel, falling | 5.0 us | 1.37 us | ff_hot | 1.53 us | ss_hot |
+| 99.9% settling, small panel, rising | 2.0 us | 1.53 us | ss_cold | 1.80 us | ss_cold |
+| 99.9% settling, small panel, falling | 2.0 us | 1.28 us | ss_cold | 1.19 us | ss_cold |
+| quiescent current, large panel | 16 uA | 15.3 uA | tt | 15.3 uA | tt |
+| quiescent current, small panel | 40 uA | 38.1 uA | tt | 38.1 uA | tt |
+| offset sigma at 0.3 V, 30 samples | 3.0 mV | 1.99 mV | ss_hot | 2.01 mV | ff_hot |
+| offset sigma at vdd/2, 30 samples | 3.0 mV | 0.99 mV | ff_hot | 1.19 mV | ff_hot |
+| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 1.65 mV | ff_hot | 1.71 mV | ss_hot |
+| unity-gain phase margin, five common modes | 45 deg | 53.9 deg | ff_hot, large mode, small ladder | 50.5 deg | ff_hot, large mode, small ladder |
+| open-loop DC gain, five common modes | 72 dB | 78.4 dB | ff_hot, small mode | 78.6 dB | ff_hot, small mode |
+| rest current change across edges | 10% | 0.27% | ff_cold | 0.27% | ff_cold |
+| output error 20 us after power-up | 10 mV | 0.09 mV | ff_hot, small mode | 0.09 mV | ff_hot, small mode |
+| line-end error, twelve-line pattern | 10 mV | 0.37 mV | tt | 0.43 mV | tt |
+| line-end error after full-swing edges | 10 mV | 0.51 mV | ss_hot | 0.58 mV | ss_hot |
 | model against transistors | 15% | not built | | not built | |
-| partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.18 us | ss_hot | 1.03 us | ss_cold |
-| partial rise from 2.0 V, large panel (project row) | 5.0 us | 3.24 us | ss_hot | 3.74 us | ss_hot |
-| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.87 us | ss_hot | 0.99 us | ss_hot |
-| partial rise from 2.0 V, small panel (project row) | 2.0 us | 1.57 us | ss_hot | 1.85 us | ss_hot |
-| tail after each edge (project row) | 0.05% | 0.070% (missed) | ss_hot | 0.108% (missed) | ff_hot, small mode, large ladder |
-| negative dc gain points (project row) | 0 | 5 (missed) | ff_cold, ff_hot | 5 (missed) | ff_cold |
-| boost remainder at rest, 30 samples (project row) | 0.5 uA | 0.073 uA | tt, 0.2 V, large mode | schematic row | |
+| partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.24 us | ss_hot | 1.26 us | ss_hot |
+| partial rise from 2.0 V, large panel (project row) | 5.0 us | 3.56 us | ss_hot | 4.41 us | ss_hot |
+| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.78 us | ss_hot | 0.81 us | ss_cold |
+| partial rise from 2.0 V, small panel (project row) | 2.0 us | 1.31 us | ss_cold | 1.50 us | ss_cold |
+| tail after each edge (project row) | 0.05% | 0.082% (missed) | ss_hot | 0.100% (missed) | ss_hot, large mode, large ladder |
+| negative dc gain points (project row) | 0 | 0 | | 0 | |
+| boost remainder at rest, 30 samples (project row) | 0.5 uA | 1.2e-8 uA | tt, large mode | schematic row | |
 
 The stretch rows on the extracted buffer: large-panel settling within
-3.5 us is met (1.52 and 1.63 us); the 1.5 mV offset sigma is met at vdd/2
-(0.90 mV) and vdd-0.3 V (1.41 mV) and missed at 0.3 V (1.81 mV at ff_hot).
-The offset sigma is lower extracted than on the schematic because every
-drawn finger is a device of its own with its own mismatch draw. The boost
-remainder probes devices by name and runs on the schematic alone
-(`signoff/boost.toml`). What is not built or not met yet is listed in
-`signoff/pending`, which CI prints. `doc/design_notes.rst` keeps the
-failures met on the way, the attempts on the rows still missed, and the
-crossings.
+3.5 us is met (2.82 and 1.53 us); the 1.5 mV offset sigma is met at vdd/2
+(1.19 mV) and missed at 0.3 V (2.01 mV at ff_hot) and vdd-0.3 V (1.71 mV at
+ss_hot). The large-panel rise at ss_hot stands on the output tail that
+`settle_tail` holds (design notes). The boost remainder probes devices by
+name and runs on the schematic alone (`signoff/boost.toml`). What is not
+built or not met yet is listed in `signoff/pending`, which CI prints.
+`doc/design_notes.rst` keeps the failures met on the way, the attempts on
+the rows still missed, and the crossings.
 
 ![layout](doc/nipslew_layout.png)
 
-The layout (`layout/nipslew.py`, one klayout.db script) is 252 x 129 um,
-32,580 um2, with the bias and summing stage in the upper row, the input
-stage, tail boost and output stage in the lower row, and the block
-interconnect in one channel between them. `signoff run signoff/layout.toml`
-checks it alone: Magic and KLayout DRC, netgen LVS (68 devices, 7 ports),
+The layout (`layout/nipslew.py`, one klayout.db script) is 255 x 137 um,
+34,942 um2, with the bias and summing stage in the upper row, the input
+stage, tail boost, output stage and the summing stage's floating source in
+the lower row, and the block interconnect in one channel between them. The
+floating nMOS devices and the class-AB control's nMOS replica sit in p-wells
+of their own over deep n-wells. `signoff run signoff/layout.toml` checks the
+cell alone: Magic and KLayout DRC, netgen LVS (75 devices, 7 ports),
 capacitance extraction and one settling row.
 
 ## Use
@@ -110,6 +108,9 @@ with the klayout module in `PYTHON_EXE` (or `LAYOUT_PYTHON`):
 make run     # the settle bench at the typical corner, printing its figures
 make test    # pytest, the GDS from layout/nipslew.py, then signoff run on each configuration
 ```
+
+`make schematic` and `make crossings` are runs outside CI for the design
+notes: the schematic at the locked corners, and the cases outside them.
 
 `signoff` is a tool the project needs and does not contain. Only a run that
 ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
