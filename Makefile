@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup run test pytest signoff pending gds crossings schematic clean
+.PHONY: all setup run test pytest signoff pending gds crossings schematic plots clean
 
 all: run
 
@@ -15,6 +15,8 @@ setup: build/.setup
 build/.setup: requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@command -v verilator >/dev/null || { echo "verilator is missing"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "the sky130A PDK is missing under PDK_ROOT"; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
@@ -49,6 +51,15 @@ schematic: setup
 	sed -e '/^layout = /d' -e '/^parasitics = /d' -e 's#"ip/{cell}.spice"#"ip/{cell}_wires.spice"#' \
 	    -e '/^\[\[fault\]\]/,$$d' signoff/nipslew.toml > build/schematic.toml
 	signoff run build/schematic.toml
+
+# datasheet plots from the last runs of signoff/nipslew.toml and signoff/boost.toml
+plots:
+	$(PYTHON) doc/plots/settling.py
+	$(PYTHON) doc/plots/loop.py
+	$(PYTHON) doc/plots/offset.py
+	$(PYTHON) doc/plots/rest_current.py
+	$(PYTHON) doc/plots/psrr.py
+	$(PYTHON) doc/plots/slew.py
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -525,3 +525,38 @@ Deck parameters
 ``.if`` block around the mode source made ngspice lose the kit's resistor
 and capacitor parameters (``Undefined parameter [rrdl]``), so an open pin is
 a 1e15 Ohm resistor to the mode source instead.
+
+Real-number model
+-----------------
+``model/nipslew.sv`` holds the buffer and its ladder in one module and
+drives a current into the first section. The command bench ``model``
+derives its parameters at each corner from decks in ``model/decks`` on the
+extracted buffer (``model/README.md`` lists them), runs it in Verilator and
+Icarus, and runs the transistors' settle deck in large mode with the large
+ladder. Failures met on the way, from ``signoff sim`` runs of the bench at
+tt on the extracted buffer:
+
+- A slew table taken with only the output held gave about half the slew
+  current: with the Miller capacitors at rest the p pair's current has
+  nowhere to go at DC. With the folding nodes fb and fd held at rest as
+  well, the table predicts the transistors' slew rate within 1%. Holding
+  them adds a small current at zero input difference (up to about 1.5 uA
+  with a driver gate moved by 0.5 V), which the bench subtracts.
+- A fixed second pole made the model ring. A loop run with a DC load current
+  gave 94 deg of margin at 900 uA, so the second pole follows the drivers'
+  transconductance.
+- The tails of 1.5 to 3 mV after each edge needed the drivers' gate charge
+  against output current (the sink side measures as a negative capacitance)
+  and the charge of the tail node that follows the output. With both,
+  ``error_pct`` is 11.6% at tt against the 15% limit.
+- Mismatch runs parse slowly with many buffer instances, so the offset sigma
+  comes from eight samples, each a separate operating point of about 3 s.
+
+At the other corners the large-panel error is 13 to 49% (ss_hot, where the
+transistors' rising tail sits at the edge of the band and leaves it 1.4 us
+after the model's). The model's own settling meets the specification's
+limits at every corner (rows ``model_*``, figures in the README).
+Verilator and Icarus print the same figures at every corner. The planted
+fault ``tests/faults/limiter_on_vbn.patch`` moves the derived parameters by
+35 to 62% and is caught by ``model_param_change``
+(``signoff run signoff/nipslew.toml --only faults``).

@@ -174,12 +174,31 @@ Review of the first landing and of the layout and model plan
    * - P3
      - A voltage-output model with a slew table at zero output current
        settles early.
-     - Not built yet (model pending).
-     - None yet.
+     - The model's output is a current into the first ladder section, with
+       the buffer and the ladder in one module; the slew table is measured
+       with the output held and the folding nodes fb and fd held at rest, at
+       rest and with either driver gate driven, so that output current flows
+       and the boost acts.
+     - Row ``model_agreement`` (11.6% at tt on the extracted buffer) from the
+       command bench ``model``; its ``slew.csv`` and the datasheet's slew
+       plot put the table beside the transistors.
    * - P4
      - Model parameters derived at tt alone go stale at the other corners.
-     - Not built yet (model pending).
-     - None yet.
+     - The bench derives every parameter at the corner it runs at; the
+       parameters of each locked corner are committed in
+       ``model/params/``.
+     - Rows ``model_large_rise``, ``model_large_fall``, ``model_small_rise``,
+       ``model_small_fall``, ``model_param_change`` (each derived parameter
+       within 1% of its committed file) and ``model_simulators`` (Verilator
+       against Icarus within 1%), every corner.
+   * - P minor
+     - A real circuit slip moves the model and the transistors together, so
+       error_pct need not see it.
+     - The model's circuit fault is caught on a row of the model's own
+       figures.
+     - ``tests/faults/limiter_on_vbn.patch`` (limiter biased from vbn, in
+       the SPICE and the layout script), caught by ``model_param_change``
+       at every corner (35 to 62%).
    * - P5
      - A follower's closed-loop slope measures common-mode drift too.
      - DC gain from the transfer of a source between out and inn with inp

@@ -68,7 +68,7 @@ still open.
 | output error 20 us after power-up | 10 mV | 0.09 mV | ff_hot, small mode | 0.09 mV | ff_hot, small mode |
 | line-end error, twelve-line pattern | 10 mV | 0.37 mV | tt | 0.43 mV | tt |
 | line-end error after full-swing edges | 10 mV | 0.51 mV | ss_hot | 0.58 mV | ss_hot |
-| model against transistors | 15% | not built | | not built | |
+| model against transistors, large-panel settling | 15% | | | 11.6% | tt |
 | partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.24 us | ss_hot | 1.26 us | ss_hot |
 | partial rise from 2.0 V, large panel (project row) | 5.0 us | 3.56 us | ss_hot | 4.41 us | ss_hot |
 | partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.78 us | ss_hot | 0.81 us | ss_cold |
@@ -76,8 +76,16 @@ still open.
 | tail after each edge (project row) | 0.05% | 0.082% (missed) | ss_hot | 0.100% (missed) | ss_hot, large mode, large ladder |
 | negative dc gain points (project row) | 0 | 0 | | 0 | |
 | boost remainder at rest, 30 samples (project row) | 0.5 uA | 1.2e-8 uA | tt, large mode | schematic row | |
+| model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 1.87 us | ss_cold, fall |
+| model's settling, small panel, rise and fall (project rows) | 2.0 us | | | 1.77 us | ss_hot, rise |
+| model parameters against the committed files (project row) | 1% | | | 0% | every corner |
+| model, Verilator against Icarus (project row) | 1% | | | 0% | every corner |
+| supply rejection at 1 kHz (stretch project row) | 60 dB | | | 65.5 dB | ss_hot, large mode |
 
-The stretch rows on the extracted buffer: large-panel settling within
+The model rows come from the command bench `model`, which characterises the
+extracted buffer at each corner, runs `model/nipslew.sv` in Verilator and
+Icarus and compares it with the transistors. The stretch rows on the
+extracted buffer: large-panel settling within
 3.5 us is met (2.82 and 1.53 us); the 1.5 mV offset sigma is met at vdd/2
 (1.19 mV) and missed at 0.3 V (2.01 mV at ff_hot) and vdd-0.3 V (1.71 mV at
 ss_hot). The large-panel rise at ss_hot stands on the output tail that
@@ -86,6 +94,9 @@ name and runs on the schematic alone (`signoff/boost.toml`). What is not
 built or not met yet is listed in `signoff/pending`, which CI prints.
 `doc/design_notes.rst` keeps the failures met on the way, the attempts on
 the rows still missed, and the crossings.
+
+The datasheet, with the pins, operating conditions, minimum, typical and
+maximum figures, curves and application notes, is `doc/datasheet.rst`.
 
 ![layout](doc/nipslew_layout.png)
 
@@ -100,9 +111,10 @@ capacitance extraction and one settling row.
 
 ## Use
 
-Two commands do the set-up and the work on a machine with ngspice, the
-`signoff` sign-off command, the sky130A PDK under `PDK_ROOT`, and a Python
-with the klayout module in `PYTHON_EXE` (or `LAYOUT_PYTHON`):
+Two commands do the set-up and the work on a machine with ngspice,
+Verilator, Icarus Verilog, the `signoff` sign-off command, the sky130A PDK
+under `PDK_ROOT`, and a Python with the klayout module in `PYTHON_EXE` (or
+`LAYOUT_PYTHON`):
 
 ```
 make run     # the settle bench at the typical corner, printing its figures
@@ -111,6 +123,8 @@ make test    # pytest, the GDS from layout/nipslew.py, then signoff run on each 
 
 `make schematic` and `make crossings` are runs outside CI for the design
 notes: the schematic at the locked corners, and the cases outside them.
+`make plots` redraws the datasheet's curves from the last `signoff run`, and
+`model/update_params.sh` regenerates the model's committed parameters.
 
 `signoff` is a tool the project needs and does not contain. Only a run that
 ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
@@ -121,10 +135,11 @@ failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | ip/ | the top cell `nipslew.spice` (includes its blocks, used for LVS), one file for each block, `nipslew_wires.spice` with the estimated wire loads for schematic simulation |
+| model/ | the real-number SystemVerilog model (`nipslew.sv`, its testbench and edge meter), the command bench `model` with its characterisation decks, the generated parameters of each locked corner |
 | layout/ | `nipslew.py`, the klayout.db script that draws the buffer, and `picture.py` for the layout PNG |
 | crossings/ | the configuration of `make crossings`, the once-only runs outside the locked corners |
 | benches/ | ngspice testbenches and the five-section panel ladder |
-| nipslew/ | Python measurements of settling, slew rate, offset, loop margins, quiescent current |
+| nipslew/ | Python measurements of settling, slew rate, offset, loop margins, quiescent current, supply rejection |
 | tests/ | pytest for the measurements, `cases/` written here, `faults/` planted circuit and layout faults |
 | signoff/ | `nipslew.toml` (every locked row), `layout.toml` (DRC, LVS and a row on the drawn buffer), `boost.toml` (boost remainder at rest, schematic), the copy of the locked limits, the pending list |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes, the plots and `plots/`, the scripts that draw them |

@@ -1,0 +1,92 @@
+# nipslew real-number model
+
+`nipslew.sv` models one buffer in unity gain together with its five-section
+panel ladder. The buffer drives the first section with a current, so the
+ladder loads the buffer back. The model is updated once a clock period with
+a fixed step (`STEP`, 0.1 ns in the testbench), and every real is in SI units.
+
+## Equations
+
+With the input difference `e = inp + offset - out`, each step evaluates:
+
+| Part | Equation |
+|---|---|
+| input offset | `offset = nominal + draw * sigma`, piecewise linear in `inp` between 0.3 V, vdd/2 and vdd-0.3 V |
+| slew current | `slew = rest(inp, e) + boost_source * source(inp, e) + boost_sink * sink(inp, e)` |
+| tail nodes | the tail node that follows the output adds `tanh(e / steer_width) * C_tail * d(tail)/dt` (sign by pair) |
+| Miller integrator | `miller * dv = (slew + tail - leak * (v - vdd/2)) * dt - dQ_gate(i_out)` |
+| second pole | `pole = second_pole * sqrt(i_out^2 + 4 Iq^2) / (2 Iq)` |
+| class-AB stage | `drive = V_ab * asinh(demand / 2 Iq)`, clipped at the peak source and sink currents, `i_out = 2 Iq sinh(drive / V_ab)` |
+| output demand | `demand = i_ladder + miller * (v - out) * pole` |
+| boost | `boost_source = clamp(k * i_out - I_sub, 0, I_lim)`, `boost_sink` likewise with `-i_out` |
+| pin and ladder | `miller * d(out)/dt = i_out - i_ladder`, five R-C sections of `LADDER_R` and `LADDER_C` |
+
+The slew tables are indexed by `inp` (rows at 0.2 V, vdd/2 and vdd-0.2 V) and
+by `e` (81 points spaced evenly in `asinh(e / 20 mV)`), and are interpolated
+linearly in both. The loop is two-pole: DC gain `slope / leak`, gain-bandwidth
+`slope / (2 pi miller)` and a second pole that moves with the drivers'
+transconductance.
+
+## Ports and parameters
+
+| Name | Kind | Function |
+|---|---|---|
+| clock | input | one update on each rising edge |
+| inp | input real | non-inverting input (V) |
+| out | output real | output pin (V) |
+| i_out | output real | current into the first ladder section (A) |
+| boost | output real | tail boost (A) |
+| slew | output real | slew current into the Miller capacitors (A) |
+| SMALL | parameter | 0 for the large-panel mode, 1 for the small-panel mode |
+| LADDER_R, LADDER_C | parameter | one ladder section: 1700 Ohm and 60 pF (large panel), 300 Ohm and 20 pF (small panel) |
+| STEP | parameter | update step (s), equal to the clock period |
+
+The model starts at rest at vdd-0.2 V. The parameters of both modes come from
+one generated include file, `nipslew_params.svh`, found on the include path.
+
+## Parameters from the transistors
+
+`python3 -m model.bench` is the command bench `model` (cell `nipslew`, in
+`signoff/nipslew.toml`). At the corner in `SIGNOFF_CORNER` it runs its decks in
+`decks/` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, one ngspice thread
+each:
+
+| Deck | Gives |
+|---|---|
+| `held.sp` | rest states at eleven levels (tail node voltages, nominal offset), slew current against `e` with the output held and fb and fd held at rest (at rest, with pd driven 0.5 V up and with pu driven 0.5 V down), tail node capacitance, driver gate charge against output current, the class-AB fit and the peak currents |
+| `loop.sp` | loop gain at 0.2 V, vdd/2 and vdd-0.2 V with the mode's ladder: Miller capacitance from the crossover and the table slope, second pole from the margin, leak from the DC gain |
+| `boost.sp` | the `tail_boost` cell (with `bias` and `output_stage`) with pu or pd driven: `k`, `I_sub` and `I_lim` fitted up to 1 mA |
+| `offset.sp` | eight mismatch samples (`MC_MM_SWITCH=1`, seeds 1 to 8) at 0.3 V, vdd/2 and vdd-0.3 V, for the offset sigma |
+| `settle.sp` | the transistors in large mode with the large ladder, measured by `nipslew.settle` |
+
+The offset draw is one standard normal number per common mode from seed 1,
+the same in both modes. The bench then runs the model in Verilator and in
+Icarus and prints:
+
+| Figure | Meaning |
+|---|---|
+| error_pct | larger of the rise and fall errors of large-panel settling, model against transistors (%) |
+| large_rise_us, large_fall_us, small_rise_us, small_fall_us | the model's 99.9% settling |
+| slew_rise_vus, slew_fall_vus | the model's 20% to 80% slew rate, large panel (small_slew_rise_vus and small_slew_fall_vus for the small panel) |
+| transistor_rise_us, transistor_fall_us | the transistors' settling, large panel |
+| param_change_pct | largest change of a derived parameter against `params/<corner>.svh` (tables and arrays on their largest entry, the nominal offset on its sigma, the boost subtraction on its limit) |
+| sim_diff_pct | largest difference between the Verilator and Icarus figures |
+
+It also writes `slew.csv` in the run folder: the slew current at vdd/2 with
+the boost on (pd driven for negative `e`, pu driven for positive `e`), the
+transistors beside the model.
+
+## Committed parameters
+
+`params/<corner>.svh` holds the parameters of each locked corner, generated
+from the extracted netlist. `model/update_params.sh` regenerates all five
+(`signoff sim build/model.toml model` at every corner on three cores).
+
+To run the model alone on a committed file:
+
+```
+mkdir -p build/model && cp model/params/tt.svh build/model/nipslew_params.svh
+verilator --binary --timing -Ibuild/model --top-module tb_nipslew -Mdir build/model/obj \
+    model/nipslew.sv model/edge_meter.sv model/tb_nipslew.sv
+build/model/obj/Vtb_nipslew
+```
