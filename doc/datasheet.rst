@@ -135,7 +135,8 @@ The rest current spreads over mismatch with the driver currents that the
 class-AB loops set, replica against driver. The boost adds nothing to it at
 rest: its summed remainder is at most 1.2e-8 uA in any of 30 samples at any
 corner, mode and input level (``signoff run signoff/boost.toml``,
-schematic), against a static total of 15.3 uA in large mode at tt.
+schematic), against a static total of 15.3 uA in large mode at tt
+(quiescent bench of ``signoff run signoff/nipslew.toml``, extracted).
 
 .. image:: nipslew_rest_current.png
 
@@ -218,7 +219,8 @@ Reference current
 Panel mode
    Drive small to vdd for the small panel and to vss for the large panel. In
    small mode the bias currents rise 2.5 times, for the faster settling that
-   the 2.0 us limit asks, and the rest current rises to 38 uA. The boost
+   the 2.0 us limit asks, and the rest current rises to 38.1 uA at tt
+   (extracted). The boost
    limiters take their bias from iref alone, so the limit does not grow in
    small mode.
 

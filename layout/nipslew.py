@@ -1,4 +1,5 @@
 import os
+import types
 
 import klayout.db as db
 
@@ -227,6 +228,27 @@ def isolated(cell, inner):
     shape(cell, NWELL, outer.left, hole.bottom, hole.left, hole.top)
     shape(cell, NWELL, hole.right, hole.bottom, outer.right, hole.top)
     return deep, outer
+
+
+def floating_pair(cell, ring_left, ring_bottom, low, high, width, fingers):
+    # a floating source between high and low: the nmos in its own p-well at low, whose deep
+    # n-well ring joins the pmos well at high, so that its substrate current stays between
+    # the two nets; each high strip is joined to the pmos well's taps
+    inner = ISO_OUTSIDE + ISO_INSIDE + ISO_GAP
+    n_tap = tap(cell, ring_left + inner, ring_bottom + inner, 1.98, "p", low)
+    nmos = mos(cell, n_tap.box.left, n_tap.box.top, "n", 2, 1, [low, high], ["vabn"])
+    deep, iso = isolated(cell, nmos.box + n_tap.box)
+    strips = [low, high, low][:fingers + 1]
+    pmos = mos(cell, iso.right - 1.0 + WELL_ENCLOSURE + TAP_BAND, ring_bottom + WELL_ENCLOSURE + TAP_BAND,
+               "p", width, 1, strips, ["vabp"] * fingers)
+    p_well = well(cell, pmos.box, high)
+    well_bottom, well_top, well_left = p_well.pins[high][:3]
+
+    strip = nmos.pins[high][0]
+    shape(cell, MET1, strip.left, strip.bottom, well_left.right, strip.bottom + 0.4)
+    strip = pmos.pins[high][0]
+    shape(cell, MET1, strip.left, well_bottom.bottom, strip.right, strip.bottom)
+    return types.SimpleNamespace(nmos=nmos, tap=n_tap, deep=deep, iso=iso, pmos=pmos, well=p_well, top=well_top)
 
 
 def cap(cell, x, y, w, l, top, bottom):
@@ -559,32 +581,20 @@ def draw_output(cell, x0, y0):
         via(cell, db.DBox(channel[net], hop, channel[net] + 0.6, hop + 0.4))
         shape(cell, MET2, channel[net], hop, channel[net] + 0.6, top)
 
-    # class-ab pair between the driver rows; the nmos sits in its own p-well at pd, so
-    # that its substrate current at 3.6 V drain-source flows to pd and not to vss (a
-    # falling pd would otherwise draw more of it and make the gain's sign flip), over a
-    # deep n-well whose ring joins the pmos well at pu
+    # class-ab pair between the driver rows; the nmos's own p-well at pd keeps its substrate
+    # current at 3.6 V drain-source off vss, where a falling pd drew more of it and made the
+    # gain's sign flip
     middle = upper.box.top
-    ring_bottom = middle + WELL_HALO
-    inner_bottom = ring_bottom + ISO_OUTSIDE + ISO_INSIDE + ISO_GAP
-    nab_tap = tap(cell, left + 4.3, inner_bottom, 1.98, "p", "pd")
-    nab = mos(cell, left + 4.3, nab_tap.box.top, "n", 2, 1, ["pd", "pu"], ["vabn"])
-    deep, iso = isolated(cell, nab.box + nab_tap.box)
-    pab = mos(cell, iso.right - 1.0 + WELL_ENCLOSURE + TAP_BAND, ring_bottom + WELL_ENCLOSURE + TAP_BAND,
-              "p", 4, 1, ["pd", "pu"], ["vabp"])
-    pab_well = well(cell, pab.box, "pu")
-    well_bottom, well_top, well_left = pab_well.pins["pu"][:3]
+    pair = floating_pair(cell, left + 4.3 - ISO_OUTSIDE - ISO_INSIDE - ISO_GAP, middle + WELL_HALO, "pd", "pu", 4, 1)
+    nab, pab, pab_well, deep, well_top = pair.nmos, pair.pmos, pair.well, pair.deep, pair.top
 
     strip = nab.pins["pd"][0]
     shape(cell, MET1, strip.left, top_bar.bottom, strip.right, strip.bottom)
-    strip = nab.pins["pu"][0]
-    shape(cell, MET1, strip.left, strip.bottom, well_left.right, strip.bottom + 0.4)
     bar = nab.pins["vabn"][0]
     shape(cell, MET1, channel["vabn"], bar.bottom, bar.left, bar.top)
     via(cell, db.DBox(channel["vabn"], bar.bottom, channel["vabn"] + 0.6, bar.top))
     shape(cell, MET2, channel["vabn"], bar.bottom, channel["vabn"] + 0.6, top)
 
-    strip = pab.pins["pu"][0]
-    shape(cell, MET1, strip.left, well_bottom.bottom, strip.right, strip.bottom)
     strip = pab.pins["pd"][0]
     strap(cell, [strip], strip.bottom + 0.1, strip.bottom + 0.5)
     shape(cell, MET2, strip.left, top_bar.bottom, strip.right, strip.bottom + 0.5)
@@ -963,18 +973,10 @@ def draw_summing(cell, x0, y0, mirror=(4, 12)):
 
 
 def draw_float(cell, x0, y0):
-    # the summing stage's floating source, drawn as the output stage's class-AB pair is:
-    # each device in its own well at its source, the nmos's deep n-well ring joining the
-    # pmos well at pm, so that the pair between pm and nm matches the one between pu and pd
-    ring_left, ring_bottom = x0 + TAP_BAND + WELL_HALO, y0 + TAP_BAND + WELL_HALO
-    inner = ISO_OUTSIDE + ISO_INSIDE + ISO_GAP
-    nfl_tap = tap(cell, ring_left + inner, ring_bottom + inner, 1.98, "p", "nm")
-    nfl = mos(cell, nfl_tap.box.left, nfl_tap.box.top, "n", 2, 1, ["nm", "pm"], ["vabn"])
-    deep, iso = isolated(cell, nfl.box + nfl_tap.box)
-    pfl = mos(cell, iso.right - 1.0 + WELL_ENCLOSURE + TAP_BAND, ring_bottom + WELL_ENCLOSURE + TAP_BAND,
-              "p", 2, 1, ["nm", "pm", "nm"], ["vabp"] * 2)
-    pfl_well = well(cell, pfl.box, "pm")
-    well_bottom, well_top, well_left = pfl_well.pins["pm"][:3]
+    # the summing stage's floating source, drawn as the output stage's class-AB pair, so
+    # that the pair between pm and nm matches the one between pu and pd
+    pair = floating_pair(cell, x0 + TAP_BAND + WELL_HALO, y0 + TAP_BAND + WELL_HALO, "nm", "pm", 2, 2)
+    nfl, nfl_tap, iso, pfl, pfl_well, well_top = pair.nmos, pair.tap, pair.iso, pair.pmos, pair.well, pair.top
     inside = db.DBox(x0 + TAP_BAND, y0 + TAP_BAND, pfl_well.box.right, max(iso.top, pfl_well.box.top - WELL_HALO) + 2.0)
     sub = ring(cell, inside, "p", "vss")
     top = sub.box.top
@@ -995,12 +997,6 @@ def draw_float(cell, x0, y0):
     shape(cell, MET2, strip.left, straps.bottom, strip.right, top)
     via(cell, db.DBox(strip.left, strip.bottom + 0.1, strip.right, strip.bottom + 0.6))
     pins["nm"] = shape(cell, MET2, strip.left, top - 1.0, strip.left + PIN_WIDTH, top)
-
-    # pm: nmos strip to the pmos well's left tap, pmos strip down to its bottom tap
-    strip = nfl.pins["pm"][0]
-    shape(cell, MET1, strip.left, strip.bottom, well_left.right, strip.bottom + 0.4)
-    strip = pfl.pins["pm"][0]
-    shape(cell, MET1, strip.left, well_bottom.bottom, strip.right, strip.bottom)
 
     bar = nfl.pins["vabn"][0]
     rise("vabn", bar, bar.right - 0.4)

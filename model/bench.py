@@ -13,7 +13,7 @@ import numpy as np
 
 from nipslew import settle
 from nipslew.loop import dc_gain, margins
-from nipslew.waveform import DataError, read
+from nipslew.waveform import DataError, columns, read
 
 PROGRAM = "model.bench"
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,30 +52,9 @@ def table(path, names):
     """Columns of an ngspice wrdata file by name; the scale column is ignored."""
     path = Path(path)
     try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 2:
-        raise BenchError(f"{path.name}: no data rows")
-    header = [field.lower() for field in lines[0]]
-    columns = {}
-    for name in names:
-        if name.lower() not in header:
-            raise BenchError(f"{path.name}: no column {name} in '{' '.join(lines[0])}'")
-        columns[name] = header.index(name.lower())
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise BenchError(f"{path.name}: line {number} has {len(fields)} columns, expected {len(header)}")
-        try:
-            values = [float(field.rstrip(",")) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path.name}: line {number} holds a non-numeric entry")
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path.name}: line {number} holds a NaN or infinite entry")
-        rows.append(values)
-    data = np.array(rows)
-    return {name: data[:, index] for name, index in columns.items()}
+        return columns(str(path.parent), path.name, names)
+    except DataError as error:
+        raise BenchError(str(error))
 
 
 def value(path, name):

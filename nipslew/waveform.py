@@ -37,7 +37,8 @@ def aliases(name):
     return result
 
 
-def read(folder, filename, names, ordered=True, least=MIN_ROWS):
+def rows(folder, filename, least=MIN_ROWS):
+    # the header's fields and the data rows of an ngspice wrdata file
     path = os.path.join(folder, filename)
     try:
         with open(path) as handle:
@@ -49,29 +50,48 @@ def read(folder, filename, names, ordered=True, least=MIN_ROWS):
     lines = [(number, fields) for number, fields in lines if fields]
     if not lines:
         raise DataError(f"{filename} is empty")
+    header = lines[0][1]
+    data = lines[1:]
+    if len(data) < least:
+        raise DataError(f"{filename}: {len(data)} data rows, at least {least} needed")
 
-    header = [field.lower() for field in lines[0][1]]
-    matches = len(header) == len(names) and all(
-        field in aliases(name) for field, name in zip(header, names))
-    if not matches:
-        raise DataError(f"{filename}: header '{' '.join(lines[0][1])}', expected '{' '.join(names)}'")
-
-    rows = lines[1:]
-    if len(rows) < least:
-        raise DataError(f"{filename}: {len(rows)} data rows, at least {least} needed")
-    table = np.empty((len(rows), len(names)))
-    for index, (number, fields) in enumerate(rows):
-        if len(fields) != len(names):
-            raise DataError(f"{filename}: line {number} has {len(fields)} columns, expected {len(names)}")
+    table = np.empty((len(data), len(header)))
+    for index, (number, fields) in enumerate(data):
+        if len(fields) != len(header):
+            raise DataError(f"{filename}: line {number} has {len(fields)} columns, expected {len(header)}")
         try:
             table[index] = [float(field) for field in fields]
         except ValueError:
             raise DataError(f"{filename}: line {number} holds a non-numeric entry")
         if not np.all(np.isfinite(table[index])):
             raise DataError(f"{filename}: line {number} holds a NaN or infinite entry")
-        if ordered and index and table[index, 0] <= table[index - 1, 0]:
-            raise DataError(f"{filename}: {names[0]} does not increase at line {number}")
+    return header, [number for number, fields in data], table
+
+
+def read(folder, filename, names, ordered=True, least=MIN_ROWS):
+    header, numbers, table = rows(folder, filename, least)
+    fields = [field.lower() for field in header]
+    matches = len(fields) == len(names) and all(
+        field in aliases(name) for field, name in zip(fields, names))
+    if not matches:
+        raise DataError(f"{filename}: header '{' '.join(header)}', expected '{' '.join(names)}'")
+    if ordered:
+        for index in range(1, len(table)):
+            if table[index, 0] <= table[index - 1, 0]:
+                raise DataError(f"{filename}: {names[0]} does not increase at line {numbers[index]}")
     return Table(filename, names, table)
+
+
+def columns(folder, filename, names, least=1):
+    # named columns of a wrdata file that may hold more than these
+    header, numbers, table = rows(folder, filename, least)
+    fields = [field.lower() for field in header]
+    result = {}
+    for name in names:
+        if name.lower() not in fields:
+            raise DataError(f"{filename}: no column {name} in '{' '.join(header)}'")
+        result[name] = table[:, fields.index(name.lower())]
+    return result
 
 
 class Table:

@@ -1,6 +1,4 @@
 import pathlib
-import shutil
-import subprocess
 
 import pytest
 
@@ -10,20 +8,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "ngspice" / "known_gain.spice"
 
 
-def test_loop_bench_on_known_gain(tmp_path, bench):
-    # the loop deck as committed, with the buffer swapped for a known amplifier
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is needed to run the loop deck"
-    deck = (ROOT / "benches" / "loop.sp").read_text()
-    deck = deck.replace(".include ip/nipslew.spice", f".include {CASE}")
-    deck = deck.replace(".include benches/panel_ladder.spice",
-                        f".include {ROOT / 'benches' / 'panel_ladder.spice'}")
-    lines = deck.splitlines()
-    lines.insert(1, ".param vdd=5.0")
-    (tmp_path / "loop.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run([ngspice, "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
+def test_loop_bench_on_known_gain(tmp_path, bench, stand_in):
+    stand_in("loop", CASE, tmp_path)
 
     result = bench("loop", tmp_path)
     assert result.status == 0, result.err

@@ -33,7 +33,7 @@ def test_capacitance_from_complex_columns():
     ("missing.dat", ["v(out)"], "cannot read"),
     ("held_mid_rest.dat", ["v(xbuffer.pu)"], "no column v(xbuffer.pu)"),
     ("nonnumeric.dat", ["v(out)"], "non-numeric"),
-    ("header_only.dat", ["v(out)"], "no data rows"),
+    ("header_only.dat", ["v(out)"], "0 data rows"),
 ])
 def test_table_failures(name, names, text):
     with pytest.raises(bench.BenchError, match=text.replace("(", r"\(").replace(")", r"\)")):

@@ -143,20 +143,8 @@ def test_no_folder_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in captured.err
 
 
-def test_psrr_bench_on_known_rejection(tmp_path, bench):
-    # the deck as committed, with the buffer swapped for a known supply coupling
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is needed to run the psrr deck"
-    deck = (ROOT / "benches" / "psrr.sp").read_text()
-    deck = deck.replace(".include ip/nipslew.spice", f".include {CASES / 'known_rejection.spice'}")
-    deck = deck.replace(".include benches/panel_ladder.spice",
-                        f".include {ROOT / 'benches' / 'panel_ladder.spice'}")
-    lines = deck.splitlines()
-    lines.insert(1, ".param vdd=5.0")
-    (tmp_path / "psrr.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run([ngspice, "-b", "psrr.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
+def test_psrr_bench_on_known_rejection(tmp_path, bench, stand_in):
+    stand_in("psrr", CASES / "known_rejection.spice", tmp_path)
 
     result = bench("psrr", tmp_path)
     assert result.status == 0, result.err
