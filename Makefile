@@ -1,6 +1,12 @@
 # nipslew column buffer
 
-PYTHON ?= python3
+# every target runs the Python of a virtual environment under build/, made
+# from the system python3, because a distribution's python3 refuses a
+# system-wide pip install; the post scripts of the sign-off runs call
+# python3, so the environment goes first on PATH
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # a Python with the klayout module (requirements.txt installs it into PYTHON)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
@@ -18,8 +24,11 @@ build/.setup: requirements.txt
 	@command -v verilator >/dev/null || { echo "verilator is missing"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "the sky130A PDK is missing under PDK_ROOT"; exit 1; }
+	@python3 -c "import ensurepip, venv" 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-venv; }
+	@mkdir -p build
+	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
-	@mkdir -p build && touch $@
+	@touch $@
 
 # main job: the settle bench at the typical corner
 run: setup
@@ -38,7 +47,11 @@ build/gds/nipslew.gds: layout/nipslew.py
 	$(LAYOUT_PYTHON) layout/nipslew.py
 
 signoff: setup gds
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; start=$$(date +%s); \
+	    signoff run $$config || exit 1; \
+	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done
 
 # once-only runs outside the locked corners; results go into the design notes
 crossings: setup gds

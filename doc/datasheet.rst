@@ -133,10 +133,13 @@ Rest current
 
 The rest current spreads over mismatch with the driver currents that the
 class-AB loops set, replica against driver. The boost adds nothing to it at
-rest: its summed remainder is at most 1.2e-8 uA in any of 30 samples at any
-corner, mode and input level (``signoff run signoff/boost.toml``,
-schematic), against a static total of 15.3 uA in large mode at tt
-(quiescent bench of ``signoff run signoff/nipslew.toml``, extracted).
+rest: its summed remainder is at most 0.0088 uA in any of 30 samples in
+either mode at each of the five locked corners and five input levels, at
+ff_cold in large mode (1.2e-8 uA at tt, 2.1e-5 uA at ff_hot, 4.5e-7 uA at
+ss_hot, 8.2e-13 uA at ss_cold), from ``signoff run signoff/boost.toml`` on
+the schematic, 300 runs. That is against a static total of 15.3 uA in large
+mode at tt (quiescent bench of ``signoff run signoff/nipslew.toml``,
+extracted).
 
 .. image:: nipslew_rest_current.png
 

@@ -271,9 +271,18 @@ about 0.3 uA through its four copies. In small mode the rest current
 spread over 29.9 to 41.2 uA (sigma 2.81 uA) with driver sigma 2.62 uA.
 
 After the well and bias changes of the later sections, ``signoff run
-signoff/boost.toml`` reads a largest remainder of 1.2e-8 uA (tt, large mode)
-over every corner, mode and sample. Which of the changes removed the
-0.073 uA was not traced.
+signoff/boost.toml`` read a largest remainder of 1.2e-8 uA (tt, large
+mode). That run had the typical corner alone: a row with ``samples`` runs
+only at the typical corner unless it lists its corners, and its report
+counted 60 values. The row now lists the five locked corners, and the bench
+names ``boost_rest_ua`` in ``as_printed``, because at ff_hot the remainder
+falls to about 2e-5 uA, which the sign-off command otherwise refuses as a
+likely unit slip. ``signoff run signoff/boost.toml`` then counts 300 values
+(30 samples, two modes, five corners) with a largest remainder of
+0.0088 uA (ff_cold, large mode, sample 25); the largest at the other
+corners is 2.1e-5 uA (ff_hot), 4.5e-7 uA (ss_hot), 1.2e-8 uA (tt) and
+8.2e-13 uA (ss_cold). Which of the changes removed the 0.073 uA was not
+traced.
 
 Miller capacitors with tripled wire loads
 -----------------------------------------

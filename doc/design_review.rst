@@ -145,8 +145,9 @@ Review of the first landing and of the layout and model plan
      - Rest current spreads by 10% over mismatch with nothing to show
        whether the boost is on.
      - Largest boost remainder at rest 0.073 uA at tt in the first run,
-       1.2e-8 uA after the well and bias changes; the spread follows the
-       driver currents (design notes, rest current over mismatch).
+       0.0088 uA (ff_cold, large mode) after the well and bias changes;
+       the spread follows the driver currents (design notes, rest current
+       over mismatch).
      - ``signoff/boost.toml``, bench ``boost_rest``, row ``boost_rest``
        (30 samples, both modes, every corner, schematic).
    * - P1

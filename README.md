@@ -75,7 +75,7 @@ still open.
 | partial rise from 2.0 V, small panel (project row) | 2.0 us | 1.31 us | ss_cold | 1.50 us | ss_cold |
 | tail after each edge (project row) | 0.05% | 0.082% (missed) | ss_hot | 0.100% (missed) | ss_hot, large mode, large ladder |
 | negative dc gain points (project row) | 0 | 0 | | 0 | |
-| boost remainder at rest, 30 samples (project row) | 0.5 uA | 1.2e-8 uA | tt, large mode | schematic row | |
+| boost remainder at rest, 30 samples (project row) | 0.5 uA | 0.0088 uA | ff_cold, large mode | schematic row | |
 | model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 1.87 us | ss_cold, fall |
 | model's settling, small panel, rise and fall (project rows) | 2.0 us | | | 1.77 us | ss_hot, rise |
 | model parameters against the committed files (project row) | 1% | | | 0% | every corner |
@@ -113,8 +113,13 @@ capacitance extraction and one settling row.
 
 Two commands do the set-up and the work on a machine with ngspice,
 Verilator, Icarus Verilog, the `signoff` sign-off command, the sky130A PDK
-under `PDK_ROOT`, and a Python with the klayout module in `PYTHON_EXE` (or
-`LAYOUT_PYTHON`):
+under `PDK_ROOT` and a `python3`. Both first run `make setup`, which makes a
+virtual environment in `build/venv` from the system's `python3` (installing
+Debian's python3-venv where it is missing) and installs `requirements.txt`
+into it; every target then runs that environment's Python, so a
+distribution's python3, which refuses a system-wide pip install, is enough.
+The GDS is written by `PYTHON_EXE` where it is set (or `LAYOUT_PYTHON`),
+else by the environment's klayout module:
 
 ```
 make run     # the settle bench at the typical corner, printing its figures
