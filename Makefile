@@ -12,7 +12,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup run test pytest signoff pending gds crossings schematic plots clean
+.PHONY: all setup run test pytest signoff pending gds crossings sweeps schematic plots clean
 
 all: run
 
@@ -56,6 +56,11 @@ signoff: setup gds
 # once-only runs outside the locked corners; results go into the design notes
 crossings: setup gds
 	signoff run crossings/crossings.toml
+
+# once-only runs of the slice too long for CI: every code at the pins and
+# the twelve-line function run at every corner; results go into the notes
+sweeps: setup gds
+	signoff run sweeps/slice_sweeps.toml
 
 # the schematic with its estimated wire loads at the locked corners, for the
 # README's schematic column: nipslew.toml without its layout and fault

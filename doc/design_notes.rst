@@ -192,14 +192,97 @@ Attempts, each from ``signoff sim`` of the settle bench on the schematic:
    but its sense device, now one finger in 20, doubled the boost's loop gain
    and the extracted buffer latched with the boost on at 4.8 V. Dropped.
 
-The circuit stays as it landed. The row is pending with its best figure,
+Up to here the circuit stayed as it landed, and the row was pending with
 0.070% at ss_hot in large mode with the large ladder (schematic). Once the
 static error at the rails was removed (section on the static error at the
 low rail), which had been of the opposite sign to the rising tail and had
-hidden part of it, the row reads 0.082% on the schematic and 0.100%
-extracted, both at ss_hot in large mode with the large ladder. A smaller gate charge
-on pu (a shorter pMOS driver, which needs the sense copy to follow its drain
-voltage near the rails) is the next step.
+hidden part of it, the row read 0.082% on the schematic and 0.100%
+extracted, both at ss_hot in large mode with the large ladder, and the
+large-panel partial rise from 2.0 V took 4.41 us there (extracted).
+
+The next attempts were made against the extracted tail, since a slice line
+in share mode and every gray line start from a partial step. Unless stated,
+figures come from ``signoff sim signoff/nipslew.toml settle --corner X``,
+on the schematic without wire loads (``--schematic``) or extracted.
+
+5. Bottom mirror smaller, everything else as landed (schematic, and the
+   offset bench at tt for the offset). The mirror's gate (nm) follows the
+   boosted branch current: at ss_hot it fell from 1.99 to 1.30 V in 1.5 us
+   after a falling edge, and from 1.22 to 0.95 V after a rising one, and
+   the pairs supply that charge. Against 0.077% rising and 0.058% falling
+   at ss_hot (large mode, large ladder): 2/6 um in one finger gave 0.056
+   and 0.051% and a partial rise of 1.89 us, but an offset sigma at 0.3 V
+   of 3.23 mV at tt against 3.0 mV; 1/1.5 um, to find the floor without the
+   mirror's charge, gave 0.049% rising; 2/8 um in 1 um fingers gave 0.059
+   and 0.026%, a partial rise of 2.17 us and 2.45 mV of offset (2.09 mV at
+   2/10 and 1.91 mV at 2/12: the mirror's share of the offset goes with L
+   and hardly with W). The mirror alone cannot bring the rising tail under
+   0.05% once extraction adds its share.
+6. pMOS driver at 20 fingers, still one finger to its sense device (1/20),
+   with the 2/8 mirror of attempt 5. Schematic: 0.044% at worst (ss_hot,
+   small mode, large ladder), partial rise 0.98 us. Extracted, with DRC and
+   LVS passing: 0.065% at ss_hot (small mode, large ladder), 0.056% at
+   ss_hot (large mode, large ladder), 0.038% at tt, 0.039% at ff_hot,
+   0.032% at ss_cold, 0.022% at ff_cold, partial rise at ss_hot 2.71 us,
+   quiescent current 13.4 and 32.9 uA at tt, phase margin 54.1 deg and DC
+   gain 76.9 dB at ff_hot, no latch. A schematic copy with each net's
+   extracted capacitance to ground (not kept) read 0.062%, and 0.046% with
+   only the pu and pd loads (56 and 59 fF) left out, so the step from
+   schematic to extracted is the wiring on pu and pd. Not enough on its own.
+7. More boost, or more static tail, on top of attempt 6 (schematic, the
+   last two with the extracted capacitances as plain loads). A pMOS limiter
+   of 5 fingers gave 0.042% at ss_hot but 0.079% at ff_hot in small mode
+   with the large ladder (8 fingers: 0.132%); a pMOS driver of 16 fingers
+   (1/16) gave 0.038% and 0.091% (12 fingers: 0.210%). At ff_hot B is about
+   18 uA while fa and fb sit 0.5 V under vdd, so the boost's copies into
+   them are in triode: with fb 40 mV under fa the copy into fb gave 17.6 uA
+   against 16.9 uA, and with pd at 0.53 V the right bottom cascode is in
+   triode too, so the mirror gave 7.5 uA for 8.1 uA in. Both push pu up
+   while the driver must hold its current, and the output stays 11 to 13 mV
+   low from 1.0 to 1.8 us after the edge. Boost mirror devices of two 4 um
+   fingers, or bottom cascodes twice as wide, left this as it was. Tails
+   and top sources two units larger (6 and 7) gave 0.046 and 0.049% at
+   ss_hot, but the drivers' rest current fell and the phase margin and DC
+   gain at ff_hot fell to 39.0 deg and 69.3 dB. A lower bottom cascode gate
+   left the falling edge unsettled at ss_hot and ff_hot (200 mV off at the
+   end of the line). None was kept.
+8. The pMOS driver, its sense finger and the class-AB replica at
+   L = 0.8 um (20 fingers of 2 um), and the n pair at 200 um2 a side (10 um
+   fingers, within the drawn width of the p pair). In strong inversion the
+   driver's gate charge goes as L to the power 1.5, and the wider pair keeps
+   more transconductance at the boosted tail currents. With the extracted
+   capacitances as loads on the schematic, L = 0.6 gave 0.031% at ss_hot
+   but a DC gain of 64.8 dB at ff_hot, L = 0.7 gave 71.4 dB and L = 0.8
+   74.6 dB. Extracted with the 2/8 mirror every tail was at most 0.044% and
+   the partial rise at ss_hot 1.00 us, but ``model_agreement`` read 19.1%
+   at tt: the transistors' large-panel rise reached the band at 0.76 us,
+   overshot by 15 mV and took 1.04 us, against 0.84 us for the model. Near
+   vdd-0.2 V the driver carries 1 mA in triode, the loop pulls pu from 2.6
+   to 0.75 V within 0.15 us, and pu needs 0.2 us to come back; the model has
+   no such swing. A longer lead resistor lowered the overshoot, but the
+   model sped up with it (18 to 19%), and 100 um of resistor took the phase
+   margin at ss_cold to 45.0 deg. A pMOS limiter of two fingers instead of
+   three gives a slower boosted edge that the model follows (12.1% at tt,
+   tail 0.046%). With the 2/8 mirror the planted fault ``limiter_on_vbn``
+   latched the buffer at the low rail at ff_cold in the model's loop deck
+   (the fault's nMOS limiter grows 2.5 times in small mode, more boost than
+   the mirror could sink), so the bench stopped with an error and the fault
+   found no failing row; with the mirror at 3/8 um in 1.5 um fingers the
+   faulted buffer runs and the fault is caught.
+
+Attempt 8 is the circuit now: pMOS driver, sense finger and class-AB
+replica at L = 0.8 um with 20 driver fingers (a pMOS sense ratio of 1/20),
+the n pair at 200 um2 a side, the bottom mirror at 3/8 um in 1.5 um fingers
+and a pMOS limiter of two fingers, in the schematic and in
+``layout/nipslew.py`` alike (DRC and LVS pass, the cell keeps its size).
+The model's committed parameters were regenerated by
+``model/update_params.sh``. ``signoff run signoff/nipslew.toml`` on the
+extracted buffer then ended SIGNOFF PASS (28 of 28 rows, both faults
+caught), with ``settle_tail`` at 0.0472% at worst (ss_hot, small mode,
+large ladder; tt 0.0277, ss_cold 0.0288, ff_cold 0.0157, ff_hot 0.0310)
+and the partial rise from 2.0 V at ss_hot at 1.15 us. The margin to the
+0.05% row is thin. On the schematic without wire loads the worst tail is
+0.033%.
 
 Sign and size of the open-loop gain
 -----------------------------------
@@ -569,3 +652,203 @@ Verilator and Icarus print the same figures at every corner. The planted
 fault ``tests/faults/limiter_on_vbn.patch`` moves the derived parameters by
 35 to 62% and is caught by ``model_param_change``
 (``signoff run signoff/nipslew.toml --only faults``).
+
+Set-up with the distribution's python3
+--------------------------------------
+``make setup`` used to run ``pip install`` with whatever python3 came
+first on PATH. On a machine whose only python3 is the distribution's, pip
+stops with externally-managed-environment, and both commands of the README
+failed before any simulation. ``make setup`` now makes a virtual
+environment in ``build/venv`` from the system's python3, installing
+Debian's python3-venv where ``ensurepip`` is missing, and puts it first on
+PATH for every target, so that the post scripts of the sign-off runs,
+which call ``python3``, find numpy there. In a fresh clone with PATH cut to
+``/usr/local/bin:/usr/bin:/bin`` and an empty HOME, ``make setup`` built
+the environment from /usr/bin/python3 (3.13) and installed numpy,
+matplotlib, pytest and klayout into it.
+
+Two-column slice
+----------------
+The slice's figures come from ``signoff sim`` and ``signoff run`` of
+``signoff/slice.toml``, in which the drawn buffer is extracted with its
+capacitances and the slice's own blocks (gamma strings, decoders, polarity
+switch) are schematics with estimated wire loads, unless a figure says
+otherwise.
+
+Decoder supply lost in ngspice
+------------------------------
+In the first slice_crowd runs at ss_hot the tap needed 0.86 us (large
+mode) and 0.88 us (small mode) to come within 0.1 LSB, and a slow tail of
+about 0.5 LSB at 0.3 us was common to all 256 taps. The decoders' gate
+lines sat at 4.04 V instead of 4.5 V, and their supply delivered no
+current. ngspice replaces a node of a subcircuit instance from the 100th
+node on by the value of a parameter of the same name. The decoders take
+their supply as node 266, and every deck defines ``.param vdd``, so both
+decoders ran from a node held only by leakage, and the off pMOS switches
+near code 255 leaked into the taps. Inside ``nipslew_pair`` the supply is
+now named ``vdd_rail``, and slice_crowd feeds its 479-path copy from a node
+of its own. The tap then settled in 0.28 us. No node past the 99th of an
+instance may share its name with a parameter; every slice figure from
+before the fix was discarded.
+
+Resistor-string DAC
+-------------------
+The gamma string's unit is a 6 Ohm poly resistor (res_generic_po, 16 by
+2 um, 2.1% mismatch a unit), chosen for settling with every path of a
+960-column chip on one tap. A mid-segment tap is 8 units (48 Ohm), and 480
+paths of 18 kOhm and 0.7 pF give (480 R_tap + R_path) C_path of about
+32 ns at ss_hot. The string draws about 1.4 mA a polarity at 5.0 V, once a
+chip. The benches drive the references through 0.25 Ohm, a twentieth of
+the unit at the low corner (5.3 Ohm). With an 8 Ohm unit the tap settled
+in 0.285 us at ss_hot against the 0.3 us small-mode budget; the 6 Ohm unit
+brings it to 0.224 us at the cost of a third more string current.
+
+The buffer's input capacitance was measured on the extracted buffer as a
+follower on the ladder (AC, tt, ss_hot and ff_hot, both modes): 0.12 pF
+below 100 kHz, where the loop bootstraps the input pairs, and 0.37 to
+0.41 pF above 2 MHz. slice_crowd loads its 479 further paths with 479
+times 0.41 pF.
+
+The decoder switches are pMOS 8/0.5 um and nMOS 4/0.5 um. At code 0 and
+ss_hot a path is 18 kOhm (pMOS) and 10 kOhm (nMOS), and its time constant
+with the buffer's input is 9.4 ns and 4.6 ns (7.4 and 3.0 ns at ss_cold)
+against the 40 ns budget, read from the 63% point of a step at the pin of
+a short deck. At ss_cold the gate drive at code 0 is 0.8 V (pMOS) and
+1.0 V (nMOS) above the body-raised threshold. Wider switches do not help
+the tap, because the tree capacitance grows as the path resistance falls.
+The bit inverters are halved level by level from 8/20 um (pMOS tree) and
+4/10 um (nMOS tree) at level 0, whose gate line has edges of 5 ns or less
+at ss_cold.
+
+A copy of decoder_p with the level-3 and level-4 drivers fed from each
+other's bit gave pin_err_lsb = 7.99 LSB in slice_dac at tt (code 8
+selects tap 16), with INL and DNL unchanged; the planted fault
+``tests/faults/swapped_decoder_levels.patch`` makes the same slip.
+
+Buffer input at the end of the slew
+-----------------------------------
+slice_crowd judges the buffer input (vinp) and misses 0.1 LSB: it needs
+0.90, 1.07 and 0.82 us in large mode and 0.56, 0.70 and 0.52 us in small
+mode at tt, ss_hot and ff_hot, although the tap has settled by 0.16 to
+0.22 us (``crowd_tap_us``). When the buffer ends its slew, its input pairs
+rebalance and draw 0.5 to 0.7 uA from the input for about 150 ns; a
+follower driven by an ideal source showed 0.45 uA at the end of a
+large-ladder slew at tt. Through the 18 kOhm path this is a dip of 1.1 to
+1.7 LSB, 0.35 to 0.45 us after the code change in small mode and 0.66 to
+0.8 us in large mode. The same dip follows every large code change of a
+single path; the other 479 paths only add the tap's part.
+
+Attempts, each from ``signoff sim`` of slice_crowd:
+
+1. String unit of 8 Ohm: tap 0.285 us at ss_hot, buffer input 0.71 us
+   (small mode).
+2. String unit of 6 Ohm: tap 0.224 us, buffer input 0.70 us at ss_hot
+   (small mode) and 1.07 us (large mode).
+3. Decoder switches wider and narrower than 8 um: the tap's time constant
+   is flat near 8 um, and holding the dip under 0.1 LSB would need a path
+   of about 1 kOhm, switches of about 130 um, whose tree capacitance on
+   480 paths breaks the tap budget.
+
+Both crowd rows stay pending with their figures. The repair belongs to the
+buffer's input stage (less input current as the pairs rebalance), not to
+the string or the tree.
+
+The figures above are from the buffer before its tail repair. With the
+n pair at 200 um2 a side the buffer's input capacitance above 2 MHz is
+0.49 to 0.58 pF (0.19 pF below 100 kHz; the same AC deck at tt, ss_hot
+and ff_hot, both modes), and slice_crowd loads its 479 paths with 479
+times 0.58 pF. ``signoff run signoff/slice.toml`` then reads 0.80 to
+1.16 us in large mode (missed at ss_cold and ss_hot) and 0.53 to 0.69 us
+in small mode (missed everywhere), worst at ss_cold.
+
+Polarity switch
+---------------
+The column gates are transmission gates led by the device that conducts
+over their path's range: the positive path's gates are pMOS 80 um with
+nMOS 20 um (122 Ohm at worst, ss_hot), the negative path's the mirror
+(103 Ohm). Each buffer takes its feedback from the column it drives
+through a 4 um sense gate, so the column gate sits inside the loop. With
+hiz high each buffer follows itself through its local feedback gate.
+
+The gate drivers arbitrate three requests (straight, crossed and share).
+A five-input NAND starts a group only when neither of the other two is
+requested or reported on. In the first cut the arbiter read the sense
+gates' own driver as the off report. Its 2.5 V threshold is crossed while
+the sense pMOS still conducts, so the next group started 0.2 to 0.5 ns
+after the last gate had opened (a short deck of the switch alone with pin
+sources, tt, not kept). The off report now passes through two further
+stages with long channels, and the dead time is 2.4 to 2.6 ns at tt,
+ss_cold and ff_hot, with no overlap of the share gate and any column or
+sense gate under any pin order tried (share before hiz, share while hiz is
+low, hiz falling while share is high, pol together with hiz). At no instant
+was neither feedback gate of a buffer fully on.
+
+Slice loop bench
+----------------
+Altering hiz between cases once gave a false operating point: at ff_cold,
+starting from the previous case's solution, gmin stepping reported
+convergence with 0.22 V at inn and 5.5 V at the switch's feedback net,
+across the inductor that shorts them at DC, and the loop gain at 1 Hz read
+-135 dB. Each case now resets the circuit so that its operating point
+starts afresh, and the measurement refuses a loop gain below 60 dB at the
+lowest frequency.
+
+A separate analysis for each buffer took about 10 CPU minutes a run,
+because every analysis solves the slice's operating point again. Both
+loops now take their test signals in one AC analysis. The off gates couple
+them far below the loop, and the driving-state margins agree with
+separate analyses to 0.001 deg (74.601 and 56.992 deg at tt). Code 255 was
+dropped, since it had the largest margins (78.4 and 69.8 deg against 74.6
+and 57.0 at tt). The loop is broken in a copy of the slice top with each
+buffer's inn on a port (``benches/nipslew_pair_open.spice``), typed out by
+the same script as the top so that the two cannot drift apart.
+
+Share timing
+------------
+With share asserted 40 ns after hiz and released 20 ns before it, the
+share gate was on for about 0.19 us of the 0.25 us small-mode window. The
+ladders then moved about 90% of the ideal share charge, and the charge
+ratio was 56.96% against the 55% row (slice_charge, tt, small mode). Share
+now rises together with hiz, because the drivers hold the share gate until
+the column gates are open (about 6 ns after hiz), and it has fallen by the
+time hiz falls. The remaining distance from the ladder arithmetic's 52% is
+the buffers' own extra charge of about 0.048 nC a line, 10% of the
+plain-mode charge.
+
+Operating points of the slice
+-----------------------------
+Every operating point of the whole slice fails ngspice's direct solve and
+its gmin stepping, and is found by source stepping. With ngspice's default
+solver an operating point took about 18 s at tt. KLU and the true gmin
+stepping straight away (``options = "klu gminsteps=5"`` in the
+configuration's ``[spice]``) brought the three operating points of a
+slice_deviation sample to about 20 s with the parsing. slice_dac first
+stepped through its 18 codes as a DC sweep of an index source, so that
+each code would start from the one before; every point still fell back to
+gmin and source stepping, and a run took 507 to 711 s (``signoff run
+signoff/slice.toml``, 8 runs at once). It now sets the code sources with
+``alter`` before each operating point and appends each row to its data
+file: 100 s a run at tt (``signoff sim``), with the string's INL and DNL
+within 0.001 LSB of the sweep's. A few operating points (one slice_dac code at ss_cold, 21 of 150
+slice_deviation samples) converge only through ngspice's transient
+fallback, which the sign-off report notes; their figures lie within the
+spread of the others.
+
+Pin deviation at the low rail
+-----------------------------
+With the tail repair of the buffer (attempt 8 of the output tail) the
+sigma of the negative path's pin error at code 255 (0.2 V) rose from
+1.66 to 3.05 mV at ff_hot, against 3.0 mV (``signoff run
+signoff/slice.toml``, 30 samples; 2.84 to 3.05 mV over the corners), and
+at code 128 to 2.84 mV at ss_cold. Near the low rail only the p pair
+works, so the bottom mirror's mismatch refers to the input through the p
+pair alone, and the repair shrank the mirror from 4/12 to 3/8 um. The
+buffer's own offset row at 0.3 V reads 2.48 mV there.
+
+Attempt 1: the mirror at 3/10 um (drawn alike, ``signoff sim
+signoff/nipslew.toml settle --corner ss_hot``, extracted) brought
+``settle_tail`` back to 0.0511% (small mode, large ladder) against 0.05%.
+Dropped; the row is pending with 3.05 mV. The mirror's L sets both the
+offset near the rails and the gate charge that the pairs must move after
+an edge, so the next step is a mirror whose gate swing does not follow the
+boosted branch current.

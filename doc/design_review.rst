@@ -120,9 +120,8 @@ Review of the first landing and of the layout and model plan
      - After a rising edge the output sits 2 to 3 mV above its input for
        about 5 us, close to the 0.1% band at ss_hot.
      - Cause found (gate charge of pu and of the bottom mirror while the
-       ladder current decays); four attempts recorded in the design notes,
-       none met the row at every corner. Pending with 0.100% extracted
-       (ss_hot, large mode, large ladder).
+       ladder current decays); four attempts recorded in the design notes
+       failed, the eighth met the row at every corner (W4 below).
      - Settle figure ``tail_pct``, project row ``settle_tail`` (every corner,
        four mode and load combinations), tests in ``tests/test_settle.py``.
    * - V2
@@ -206,3 +205,107 @@ Review of the first landing and of the layout and model plan
        held, proven on a deck of known gain.
      - ``tests/test_loop_deck.py`` on ``tests/cases/ngspice/known_gain.spice``
        (70.00 dB with a common-mode gain of 0.5).
+
+Review of the second landing and of the slice plan
+--------------------------------------------------
+
+The rows named here for the slice are rows of ``signoff/slice.toml``, which
+simulates the drawn buffer extracted and the slice's own blocks on their
+schematics with estimated wire loads, at the five locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - W1
+     - The boost remainder row had ``samples`` and no corners, so it ran at
+       the typical corner alone, and at ff_hot its value of about 2e-5 uA
+       was refused as a unit slip.
+     - serious
+     - The row lists the five locked corners and the bench lists
+       ``boost_rest_ua`` in ``as_printed``. 300 values, largest 0.0088 uA
+       (ff_cold, large mode).
+     - ``signoff/boost.toml``, row ``boost_rest``; datasheet, rest current.
+   * - W2
+     - ``make setup`` installed into whatever python3 came first on PATH,
+       which a distribution's python3 refuses.
+     - serious
+     - ``make setup`` makes a virtual environment in ``build/venv`` from the
+       system's python3 (installing python3-venv where it is missing), and
+       every target runs its Python.
+     - ``make setup`` in a fresh clone with PATH cut to the system
+       directories (design notes, set-up); ``.ci/run`` on a clean clone.
+   * - W3
+     - The drawn buffer is 255 um wide and cannot be placed at a channel
+       pitch.
+     - serious
+     - Not built yet: the buffer strip at most 31 um wide comes with the
+       drawn slice.
+     - Pending row ``buffer_strip``.
+   * - W4
+     - The large-panel rise at ss_hot is read where the rising tail grazes
+       the band; the partial rise from 2.0 V takes 4.41 us there.
+     - serious
+     - Repaired at its cause in the fourth new attempt (design notes, output
+       tail after a rising edge, attempt 8): the pMOS driver, its sense
+       finger and the class-AB replica at L = 0.8 um with 20 driver fingers,
+       the n pair at 200 um2 a side, the bottom mirror at 3/8 um and a
+       two-finger pMOS limiter, drawn alike. Extracted: settle_tail 0.047%
+       at worst (ss_hot, small mode, large ladder), the partial rise from
+       2.0 V at ss_hot 1.15 us.
+     - Project rows ``settle_tail``, ``settle_large_partial_rise`` and
+       ``settle_large_rise`` on the extracted buffer; the slice's code-128
+       lines in ``slice_settle``.
+   * - W5
+     - The model's boost threshold is fitted as zero at seven of ten corner
+       and mode files.
+     - minor
+     - Waits for the slice model.
+     - Pending row ``slice_model``.
+   * - S1
+     - With the column gate outside the loop, the ladder current across it
+       puts 15 to 19 mV at the pin at ss_hot.
+     - serious
+     - Each buffer takes its feedback from the column it drives through a
+       sense gate beside the column gate, and from its own output through
+       a local feedback gate while hiz is high.
+     - Rows ``slice_settle_large`` and ``slice_settle_small`` (pin settling
+       in plain and share mode) and ``slice_loop`` (margin with the gate
+       inside the loop, both ladders, both modes, and unloaded on the
+       local gate), every corner.
+   * - S2
+     - A 0.6 us share window moved too little charge, and counting the
+       buffers' rest charge made the small-mode target unreachable.
+     - serious
+     - Charge counted above the buffers' rest charge, windows of 1.0 us
+       (large) and 0.25 us (small).
+     - Rows ``slice_charge_large`` (72%) and ``slice_charge_small`` (55%)
+       at tt.
+   * - S3
+     - End references of 1 kOhm put half an LSB on the end codes.
+     - serious
+     - The benches drive each reference through 0.25 Ohm, a twentieth of
+       the 6 Ohm unit at its low corner (``benches/gamma_references.spice``).
+     - Rows ``slice_dac_inl`` and ``slice_dac_pin`` at codes 0 and 255,
+       every corner.
+   * - S4
+     - The tap budget left out the other channels on the same tap; with
+       480 paths a mid-segment tap missed the line by 94 mV.
+     - serious
+     - The string's unit (6 Ohm) is chosen for 480 paths on one tap.
+     - ``slice_crowd`` (479 further paths as a decoder copy at m = 479),
+       rows ``slice_crowd_large`` and ``slice_crowd_small``, every corner.
+   * - S5
+     - The slice rows at five corners would push CI past 30 minutes, and a
+       swapped pair of decoder levels showed only in the longest benches.
+     - serious
+     - ``slice_dac`` reads all taps in one operating point and the pin at
+       the walking-one and walking-zero codes; the full code sweep and
+       ``slice_function`` at every corner are the make target ``sweeps``.
+     - The planted fault ``tests/faults/swapped_decoder_levels.patch``,
+       caught by ``slice_dac_pin``; CI time in the design notes.

@@ -45,7 +45,7 @@ xpvlim vlimp vlimp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 p
 
 * class-AB loops: one driver finger under a control replica
 xnvabp vabp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xpabrep pabrep pabrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xpabrep pabrep pabrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.8 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xpabctl vabp vabp pabrep pabrep sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xpvabn vabn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * the n control replica in its own p-well at nabrep, as the floating nMOS

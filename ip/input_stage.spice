@@ -2,12 +2,13 @@
 
 .subckt input_stage inp inn fa fb fc fd tn tp vbn vbp vsteer vdd vss
 
-* n pair, two units a side for the common-centroid array
-* 100 um2 a side keeps the pair sigma near 1.2 mV
-xninp1 fb inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 nf=2 ad=6 as=6 pd=21.2 ps=21.2
-xninp2 fb inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 nf=2 ad=6 as=6 pd=21.2 ps=21.2
-xninn1 fa inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 nf=2 ad=6 as=6 pd=21.2 ps=21.2
-xninn2 fa inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 nf=2 ad=6 as=6 pd=21.2 ps=21.2
+* n pair, two units a side for the common-centroid array; 200 um2 a
+* side, for transconductance at the boosted tail currents that follow
+* a rising edge
+xninp1 fb inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 nf=2 ad=12 as=12 pd=41.2 ps=41.2
+xninp2 fb inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 nf=2 ad=12 as=12 pd=41.2 ps=41.2
+xninn1 fa inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 nf=2 ad=12 as=12 pd=41.2 ps=41.2
+xninn2 fa inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 nf=2 ad=12 as=12 pd=41.2 ps=41.2
 
 * n tail, four bias units (1 uA large, 2.5 uA small)
 xntail tn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=4 ad=1.2 as=1.5 pd=7 ps=8.6

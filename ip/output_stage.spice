@@ -11,11 +11,14 @@
 xpab pd vabp pu pu sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xnab pu vabn pd pd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* drivers, about 10 uA quiescent in large mode for the small-ladder
-* margin; fingers as wide as the boost sense devices, because narrow 5 V
-* devices carry far more current per width in weak inversion, and L = 1
-* because at 0.5 the sense copy grows several times near either rail
-xpdrv out pu vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=40 ad=24 as=25 pd=104 ps=107
+* drivers; fingers as wide as the boost sense devices, because narrow 5 V
+* devices carry far more current per width in weak inversion, and no
+* shorter than 0.8 because at 0.5 the sense copy grows several times
+* near either rail. The pMOS driver has 20 fingers at L = 0.8: its gate
+* charge, moved on pu while the ladder's slow mode decays, set the tail
+* after a rising edge with 40 fingers at L = 1, and L = 0.7 costs the
+* open-loop gain
+xpdrv out pu vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.8 nf=20 ad=12 as=12.6 pd=52 ps=54.6
 xndrv out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=40 ad=12 as=12.6 pd=64 ps=66
 
 * miller capacitors into the cascode sources, each with a lead-zero

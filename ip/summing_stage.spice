@@ -24,9 +24,11 @@ xnfloat pm vfn nm nm sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 p
 xncasa nm vcn fc vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
 xncasb pd vcn fd vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
-* bottom mirror, gate from the cascode drain; 48 um2 for matching, and
-* short enough to sink both boosted tails at 0.3 V of drain
-xnmira fc nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xnmirb fd nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 nf=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* bottom mirror, gate from the cascode drain, short enough to sink both
+* boosted tails at 0.3 V of drain; 24 um2 a device: the gate charge of
+* 4/12 devices, moved as the boosted branch current decays after each
+* edge, had to come from the input pairs and left most of the tail
+xnmira fc nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=8 nf=2 ad=1.8 as=1.8 pd=7.2 ps=7.2
+xnmirb fd nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=8 nf=2 ad=1.8 as=1.8 pd=7.2 ps=7.2
 
 .ends summing_stage

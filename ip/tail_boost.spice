@@ -2,14 +2,16 @@
 
 .subckt tail_boost pu pd tn tp fa fb vsubn vsubp vlimn vlimp vdd vss
 
-* sense devices, one driver finger each (1/40)
-xpsense ru pu psrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* sense devices, one driver finger each (1/20 pMOS, 1/40 nMOS)
+xpsense ru pu psrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.8 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xnsense rd pd nsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * limiters, set from the fixed reference so they do not grow in small
 * mode; an unlimited boost floods the bottom mirror with p-tail current
 * after an undershoot and latches the output low
-xplimit psrc vlimp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 nf=3 ad=1.8 as=1.8 pd=7.2 ps=7.2
+* the pMOS one of two fingers: with 1/20 sense a third one sped up the
+* rising edge beyond what the real-number model follows (19% apart)
+xplimit psrc vlimp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xnlimit nsrc vlimn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * subtraction, two bias units each: 1.7 times the sense rest current,

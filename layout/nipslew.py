@@ -402,7 +402,7 @@ def draw_input(cell, x0, y0):
         ntail.append(mos(cell, middle - tail / 2, y, "n", 1, 20, ["vss", "tn", "vss"], ["vbn", "vbn"]))
         y = ntail[-1].box.top
     steer = mos(cell, middle - tail / 2, y, "n", 1, 20, ["fa", "tn", "fb"], ["vsteer", "vsteer"], reach=0.5)
-    npair = mos(cell, middle - pair / 2, steer.box.top, "n", 5, 5,
+    npair = mos(cell, middle - pair / 2, steer.box.top, "n", 10, 5,
                 ["tn", "tn", "fb", "tn", "fa", "tn", "fa", "tn", "fb", "tn", "tn"],
                 ["tn", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "tn"], below=("inp",))
     shorted(cell, npair, "tn")
@@ -494,7 +494,7 @@ def draw_boost(cell, x0, y0):
     for _ in range(2):
         psub.append(mos(cell, middle - span(1, 20) / 2, y, "p", 1, 20, ["vdd", "rd"], ["vsubp"]))
         y = psub[-1].box.top
-    plimit = mos(cell, middle - span(3, 1) / 2, y, "p", 1, 1, ["vdd", "psrc", "vdd", "psrc"], ["vlimp"] * 3)
+    plimit = mos(cell, middle - span(2, 1) / 2, y, "p", 1, 1, ["vdd", "psrc", "vdd"], ["vlimp"] * 2)
     vwell = well(cell, prow[0].box + prow[-1].box + psub[0].box + plimit.box, "vdd")
 
     # straps into the column
@@ -609,9 +609,9 @@ def draw_output(cell, x0, y0):
 
     # pmos driver and sense finger in one well
     y = max(pab_well.box.top + WELL_HALO, deep.top + DEEP_SPACE) + WELL_ENCLOSURE + TAP_BAND
-    strips = ["vdd", "out"] * 20 + ["vdd"]
-    psense = mos(cell, left, y, "p", 2, 1, ["psrc", "ru"], ["pu"], below=("pu",), reach=4.7)
-    pdrv = mos(cell, psense.box.right, y, "p", 2, 1, strips, ["pu"] * 40, below=("pu",), reach=4.7)
+    strips = ["vdd", "out"] * 10 + ["vdd"]
+    psense = mos(cell, left, y, "p", 2, 0.8, ["psrc", "ru"], ["pu"], below=("pu",), reach=4.7)
+    pdrv = mos(cell, psense.box.right, y, "p", 2, 0.8, strips, ["pu"] * 20, below=("pu",), reach=4.7)
     vdd_well = well(cell, psense.box + pdrv.box, "vdd")
     ring_top = vdd_well.pins["vdd"][1]
     zone = pdrv.pins["vdd"][0].top - 4.7
@@ -894,7 +894,7 @@ def draw_bias(cell, x0, y0):
         [(1, 20, ["vdd", net], ["vbp"]) for net in ("vbp", "vbn", "vcn", "vabn")],
         [(1, 20, ["vdd", "vlimp"], ["vlimp"]), (1, 16, ["vdd", "vcp"], ["vcp"]),
          (1, 0.5, ["vdd", "smallb"], ["small"]), (2, 0.5, ["vbp", "nswitch"], ["smallb"]),
-         (2, 1, ["vdd", "pabrep"], ["pabrep"]), (1, 20, ["vdd", "vsubn"], ["vbp"]),
+         (2, 0.8, ["vdd", "pabrep"], ["pabrep"]), (1, 20, ["vdd", "vsubn"], ["vbp"]),
          (1, 20, ["vdd", "vsubp"], ["vsubp"])],
     ]
     control = [[(2, 1, ["pabrep", "vabp", "pabrep"], ["vabp"] * 2)]]
@@ -945,7 +945,7 @@ def draw_nreplica(cell, pwell, substrate, y0):
     return part
 
 
-def draw_summing(cell, x0, y0, mirror=(4, 12)):
+def draw_summing(cell, x0, y0, mirror=(3, 8)):
     # mirror (w, l) per device, drawn as two fingers each in ABBA
     half, length = mirror[0] / 2, mirror[1]
     dummy = lambda w, l, net: (w, l, [net, net], [net])

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from nipslew.waveform import DataError, parser, read, run, seconds, supply, warn
+from nipslew.waveform import DataError, band_exit, parser, read, run, seconds, supply, warn
 
 PROGRAM = "nipslew.settle"
 BAND = 1e-3
@@ -29,17 +29,12 @@ def edge(table, start, stop, before, final, tail_after):
     # settling
     error = output - final
     band = BAND * abs(step)
-    outside = np.abs(error) > band
-    if outside[-1]:
+    exit = band_exit(scale, error, band)
+    if exit is None:
         warn(PROGRAM, f"{label} edge not settled within the line ({abs(error[-1]) * 1e3:.3g} mV off)")
         settle = stop - start
-    elif not outside.any():
-        settle = 0.0
     else:
-        index = int(np.flatnonzero(outside)[-1])
-        limit = np.copysign(band, error[index])
-        fraction = (limit - error[index]) / (error[index + 1] - error[index])
-        settle = scale[index] + fraction * (scale[index + 1] - scale[index]) - start
+        settle = exit - start
 
     # slew between 20% and 80%
     times = []

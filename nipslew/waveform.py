@@ -139,6 +139,20 @@ class Table:
         return float(area / (scale[-1] - scale[0]))
 
 
+def band_exit(scale, error, band):
+    # time of the last exit from |error| <= band: None while still outside
+    # at the end, the first instant if never outside
+    outside = np.abs(error) > band
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(scale[0])
+    index = int(np.flatnonzero(outside)[-1])
+    limit = np.copysign(band, error[index])
+    fraction = (limit - error[index]) / (error[index + 1] - error[index])
+    return float(scale[index] + fraction * (scale[index + 1] - scale[index]))
+
+
 def supply(table):
     return -table["i(vdd)"]
 

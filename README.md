@@ -109,6 +109,112 @@ of their own over deep n-wells. `signoff run signoff/layout.toml` checks the
 cell alone: Magic and KLayout DRC, netgen LVS (75 devices, 7 ports),
 capacitance extraction and one settling row.
 
+## The two-column slice
+
+A source driver repeats one pair of columns across the chip. In dot
+inversion the two columns of a pair always carry opposite polarities and
+swap every line, so a pair needs one positive and one negative data path.
+`nipslew_pair` holds exactly that: a positive and a negative 8-bit
+resistor-string DAC (a gamma string and a decoder tree each), one nipslew
+buffer behind each decoder, and the polarity switch that gives column a the
+positive path and column b the negative path in one line and the reverse
+in the next. A share gate can join the two columns at the start of a line,
+while both buffers are disconnected, so that part of each column's swing
+comes from its neighbour instead of the supply.
+
+```
+   gp0..gp8                                       gn0..gn8
+      |                                              |
+ +----v-----------+ 256 taps           256 taps +----v-----------+
+ | gamma_string   |------+               +------| gamma_string   |
+ | (positive)     |      |               |      | (negative)     |
+ +----------------+  +---v---------+ +---v---------+  +----------+
+          dp0..dp7 ->| decoder_p   | | decoder_n   |<- dn0..dn7
+                     | pMOS tree   | | nMOS tree   |
+                     +---+---------+ +---+---------+
+                         | vinp          | vinn
+                     +---v----+      +---v----+
+           iref_p -->|nipslew |      |nipslew |<-- iref_n      small -> both
+                     +-+----+-+      +-+----+-+
+                  outp |    ^ fbp  outn|    ^ fbn
+                     +-v----+----------v----+-+
+     pol, hiz, share ->|   polarity_switch     |
+                     +---+---------------+----+
+                         | col_a         | col_b
+```
+
+Each buffer closes its loop at the column it drives, through a sense gate
+beside its column gate, so the column gate's resistance is inside the loop
+and the ladder current through it leaves no error at the pin. While hiz is
+high a local feedback gate closes each buffer on its own output. The gate
+drivers interlock the share gate against every column gate and break
+before make, so no timing of the pins can join outp to outn or a buffer to
+a sharing pair.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 4.5 to 5.5 V, ground |
+| iref_p, iref_n | input | 1.0 uA into each buffer's reference pin |
+| small | input | panel mode of both buffers, as on nipslew |
+| gp0..gp8 | input | positive gamma references at codes 0, 32, ..., 224 and 255; gp0 nearest vdd/2 |
+| gn0..gn8 | input | negative gamma references at the same codes; gn0 nearest vdd/2 |
+| dp0..dp7, dn0..dn7 | input | codes of the positive and negative paths, 5 V levels, LSB first |
+| pol | input | low: the positive path drives col_a and the negative path col_b; high: the reverse |
+| hiz | input | high: every column gate open, each buffer follows itself |
+| share | input | high: col_a and col_b joined, allowed only while hiz is high |
+| col_a, col_b | output | the two column pins |
+
+A code k gives the same distance from vdd/2 on either side, so a gray level
+keeps its brightness when its column changes polarity. The benches set the
+references on a straight line from vdd/2 + 0.1 V (code 0) to vdd - 0.2 V
+(code 255), and the mirror image below vdd/2, each through 0.25 Ohm, a
+twentieth of the string's 6 Ohm unit at its low corner, as a chip's gamma
+buffers would drive them. One LSB is (vdd/2 - 0.3 V)/255, 8.6 mV at 5.0 V.
+
+Each 7.4 us line starts with hiz high for a window: 100 ns in plain mode,
+only to break before make, and in share mode 1.0 us in large mode and
+0.25 us in small mode, with share high inside it. New codes arrive at the
+line start, pol toggles inside the window, and at its end share falls
+first, then hiz. Settling counts from the line start, so the window is part
+of the 5.0 and 2.0 us.
+
+### Results of the slice
+
+Every row runs at the five locked corners unless it names fewer, worst case
+over the corners and the combinations each row names, from `signoff run
+signoff/slice.toml`. In that run the buffers are the drawn nipslew,
+extracted by Magic with its wiring capacitance, and the gamma strings, the
+decoders and the polarity switch are schematics with estimated wire loads,
+because they are not drawn yet. The rows are the project's own; the run is
+OPEN, with the misses in `signoff/pending`.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| 99.9% settling of both columns from the line start, large panel, plain and share mode | 5.0 us | 2.19 us | ff_cold, share mode |
+| the same, small panel | 2.0 us | 1.01 us | ss_cold, share mode |
+| phase margin through the column and sense gates, both ladders, both modes, and on the local gate with hiz high | 45 deg | 53.9 deg | ff_hot, large mode, small ladder |
+| INL of both strings | 0.5 LSB | 0.038 LSB | ff_cold |
+| DNL of both strings | 0.25 LSB | 0.0012 LSB | ff_cold |
+| pin minus selected tap, walked codes and codes 0 and 255 | 0.25 LSB | 0.014 LSB | ff_hot |
+| buffer input within 0.1 LSB, 480 paths on one tap, large panel | 1.0 us | 1.16 us (missed) | ss_cold |
+| the same, small panel | 0.3 us | 0.69 us (missed) | ss_cold |
+| sigma of the pin error, positive path, codes 0, 128 and 255 (30 samples) | 3.0 mV | 1.48, 1.57, 1.90 mV | ss_hot, ss_cold, ss_hot |
+| the same, negative path | 3.0 mV | 1.63, 2.84, 3.05 mV (code 255 missed) | ff_hot, ss_cold, ff_hot |
+| mean of a column's two polarities against vdd/2, code 128 | 1 mV | 0.15 mV | ff_hot |
+| supply charge above rest, share over plain mode, white pattern, large panel | 72% | 71.7% | tt only |
+| the same, small panel | 55% | 54.7% | tt only |
+| line-end error, twelve lines of random codes, share mode, large panel | 0.5 LSB | 0.085 LSB | tt only |
+
+The buffer input misses its crowd rows although the tap settles in about
+0.2 us: as the buffer ends its slew its input pairs draw their rebalancing
+charge through the decoder path (design notes, buffer input at the end of
+the slew). At 0.2 V only the buffer's p pair works, and the sigma at the
+negative path's code 255 is 3.05 mV at ff_hot. The twelve-line run at every
+corner and every code of both paths at the pins are runs of `make sweeps`,
+outside CI, recorded in the design notes. The planted fault
+`tests/faults/swapped_decoder_levels.patch` (two decoder levels on each
+other's bit) is caught by the walked codes of `slice_dac`.
+
 ## Use
 
 Two commands do the set-up and the work on a machine with ngspice,
@@ -126,8 +232,10 @@ make run     # the settle bench at the typical corner, printing its figures
 make test    # pytest, the GDS from layout/nipslew.py, then signoff run on each configuration
 ```
 
-`make schematic` and `make crossings` are runs outside CI for the design
-notes: the schematic at the locked corners, and the cases outside them.
+`make schematic`, `make crossings` and `make sweeps` are runs outside CI
+for the design notes: the buffer's schematic at the locked corners, the
+buffer at the cases outside them, and the slice's long runs (every code of
+both paths at the pins, and the twelve-line function run at every corner).
 `make plots` redraws the datasheet's curves from the last `signoff run`, and
 `model/update_params.sh` regenerates the model's committed parameters.
 
@@ -139,12 +247,13 @@ failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| ip/ | the top cell `nipslew.spice` (includes its blocks, used for LVS), one file for each block, `nipslew_wires.spice` with the estimated wire loads for schematic simulation |
+| ip/ | the top cell `nipslew.spice` (includes its blocks, used for LVS), one file for each block, `nipslew_wires.spice` with the estimated wire loads for schematic simulation; the slice's `polarity_switch.spice` (hand-written) and `nipslew_pair.spice`, `gamma_string.spice`, `decoder_p.spice` and `decoder_n.spice`, typed out by `slice_netlists.py` |
 | model/ | the real-number SystemVerilog model (`nipslew.sv`, its testbench and edge meter), the command bench `model` with its characterisation decks, the generated parameters of each locked corner |
 | layout/ | `nipslew.py`, the klayout.db script that draws the buffer, and `picture.py` for the layout PNG |
 | crossings/ | the configuration of `make crossings`, the once-only runs outside the locked corners |
-| benches/ | ngspice testbenches and the five-section panel ladder |
-| nipslew/ | Python measurements of settling, slew rate, offset, loop margins, quiescent current, supply rejection |
+| sweeps/ | the configuration of `make sweeps`, the slice's runs too long for CI |
+| benches/ | ngspice testbenches, the five-section panel ladder and the gamma references; `slice_dac.sp`, `slice_crowd.sp` and `nipslew_pair_open.spice` are typed out by `ip/slice_netlists.py`, `slice_function_codes.spice` by `slice_function_codes.py` |
+| nipslew/ | Python measurements of settling, slew rate, offset, loop margins, quiescent current, supply rejection, and of the slice's settling, margins, DAC linearity, tap settling, pin deviation, balance and charge |
 | tests/ | pytest for the measurements, `cases/` written here, `faults/` planted circuit and layout faults |
-| signoff/ | `nipslew.toml` (every locked row), `layout.toml` (DRC, LVS and a row on the drawn buffer), `boost.toml` (boost remainder at rest, schematic), the copy of the locked limits, the pending list |
+| signoff/ | `nipslew.toml` (every locked row), `layout.toml` (DRC, LVS and a row on the drawn buffer), `boost.toml` (boost remainder at rest, schematic), `slice.toml` (the two-column slice), the copy of the locked limits, the pending list |
 | doc/ | datasheet, design review table, design notes, the plots and `plots/`, the scripts that draw them |
