@@ -16,9 +16,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: run
 
-setup: build/.setup
+setup: $(VENV)/.installed
 
-build/.setup: requirements.txt
+$(VENV)/.installed: requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	@command -v verilator >/dev/null || { echo "verilator is missing"; exit 1; }

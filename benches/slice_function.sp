@@ -13,10 +13,12 @@ vdd vdd 0 {vdd}
 xreferences gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 0 gamma_references
 + supply={vdd} source={reference_ohm}
 
-* share-mode lines: hiz for the window, share inside it, pol toggling
+* share-mode lines: hiz for the window, pol toggling in its middle; share
+* rises with hiz, since the drivers hold the share gate until the column
+* gates are open, and has fallen by the time hiz falls
 vhiz shiz 0 pulse(0 {vdd} {start} {edge} {edge} {window-edge} {line})
 rhiz shiz hiz 1k
-vshare sshare 0 pulse(0 {vdd} {start+50n} {edge} {edge} {window-100n-edge} {line})
+vshare sshare 0 pulse(0 {vdd} {start} {edge} {edge} {window-2*edge} {line})
 rshare sshare share 1k
 vpol spol 0 pulse(0 {vdd} {start+window/2-edge/2} {edge} {edge} {line-edge} {2*line})
 rpol spol pol 1k

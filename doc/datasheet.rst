@@ -34,8 +34,8 @@ Block diagram
 
 The input stage holds an n and a p differential pair, so the common mode
 reaches both rails. Their currents fold into a cascode summing stage whose two
-outputs, pu and pd, drive the gates of an 80 um pMOS and a 40 um nMOS output
-device. A floating class-AB source between pu and pd, biased by replicas in
+outputs, pu and pd, drive the gates of a 40 um pMOS (L = 0.8 um) and a
+40 um nMOS (L = 1 um) output device. A floating class-AB source between pu and pd, biased by replicas in
 the bias block, sets the rest current of the drivers. Two Miller capacitors
 with lead resistors close the loop from out to the cascode sources. The tail
 boost reads one finger of each driver, subtracts a fixed current, limits the
@@ -87,26 +87,26 @@ mismatch samples.
 =================================================  =====  =======  =======  =======  =====
 Parameter                                          Limit  Minimum  Typical  Maximum  Unit
 =================================================  =====  =======  =======  =======  =====
-99.9% settling, large panel, rising                5.0    1.19     1.48     2.82     us
-99.9% settling, large panel, falling               5.0    1.23     1.42     1.53     us
-99.9% settling, small panel, rising                2.0    1.01     1.11     1.80     us
-99.9% settling, small panel, falling               2.0    0.80     1.03     1.19     us
-Quiescent current, large-panel mode (tt only)      16     \-       15.3     \-       uA
-Quiescent current, small-panel mode (tt only)      40     \-       38.1     \-       uA
-Input offset sigma at 0.3 V                        3.0    1.65     1.94     2.01     mV
-Input offset sigma at vdd/2                        3.0    1.05     1.18     1.19     mV
-Input offset sigma at vdd-0.3 V                    3.0    1.47     1.66     1.71     mV
-Unity-gain phase margin, five common modes         45     50.5     56.8     \-       deg
-Open-loop DC gain, five common modes               72     78.6     90.8     \-       dB
-Rest current change across full-swing edges        10     \-       0.26     0.27     %
-Output error 20 us after power-up                  10     \-       0.03     0.09     mV
-Line-end error after full-swing edges              10     \-       0.43     0.58     mV
-Error late in each line (tail)                     0.05   \-       0.064    0.100    %
+99.9% settling, large panel, rising                5.0    1.00     1.20     1.35     us
+99.9% settling, large panel, falling               5.0    1.28     1.51     1.66     us
+99.9% settling, small panel, rising                2.0    0.89     1.03     1.16     us
+99.9% settling, small panel, falling               2.0    1.02     1.02     1.25     us
+Quiescent current, large-panel mode (tt only)      16     \-       13.6     \-       uA
+Quiescent current, small-panel mode (tt only)      40     \-       33.3     \-       uA
+Input offset sigma at 0.3 V                        3.0    2.34     2.39     2.48     mV
+Input offset sigma at vdd/2                        3.0    1.10     1.12     1.15     mV
+Input offset sigma at vdd-0.3 V                    3.0    1.42     1.47     1.52     mV
+Unity-gain phase margin, five common modes         45     53.4     59.9     \-       deg
+Open-loop DC gain, five common modes               72     76.7     89.0     \-       dB
+Rest current change across full-swing edges        10     \-       0.33     0.34     %
+Output error 20 us after power-up                  10     \-       0.04     0.13     mV
+Line-end error after full-swing edges              10     \-       0.41     0.62     mV
+Error late in each line (tail)                     0.05   \-       0.028    0.047    %
 =================================================  =====  =======  =======  =======  =====
 
-The tail row is not met: after a rising edge into the large ladder the output
-stays up to 4.1 mV above its input while the ladder's slow mode still draws
-current (design notes, output tail after a rising edge).
+The tail row, the largest error from 2.5 us after each edge to the end of
+its line, has the least margin: 0.047% at ss_hot in small mode with the
+large ladder (design notes, output tail after a rising edge).
 
 Supply rejection
 ----------------
@@ -119,11 +119,11 @@ project's stretch row asks 60 dB at 1 kHz.
 =========  ====================  ====================
 Corner     1 kHz, large / small  100 kHz, large / small
 =========  ====================  ====================
-tt         67.9 / 75.0 dB        28.0 / 35.1 dB
-ss_cold    68.4 / 75.5 dB        28.5 / 35.6 dB
-ss_hot     65.5 / 72.8 dB        25.7 / 32.9 dB
-ff_cold    70.7 / 77.5 dB        30.8 / 37.5 dB
-ff_hot     67.7 / 74.7 dB        27.8 / 34.8 dB
+tt         68.1 / 75.5 dB        28.3 / 35.6 dB
+ss_cold    68.6 / 76.1 dB        28.7 / 36.2 dB
+ss_hot     65.7 / 73.3 dB        25.8 / 33.4 dB
+ff_cold    70.9 / 78.0 dB        31.0 / 38.1 dB
+ff_hot     67.9 / 75.2 dB        28.0 / 35.3 dB
 =========  ====================  ====================
 
 .. image:: nipslew_psrr.png
@@ -133,11 +133,11 @@ Rest current
 
 The rest current spreads over mismatch with the driver currents that the
 class-AB loops set, replica against driver. The boost adds nothing to it at
-rest: its summed remainder is at most 0.0088 uA in any of 30 samples in
+rest: its summed remainder is at most 0.0053 uA in any of 30 samples in
 either mode at each of the five locked corners and five input levels, at
-ff_cold in large mode (1.2e-8 uA at tt, 2.1e-5 uA at ff_hot, 4.5e-7 uA at
-ss_hot, 8.2e-13 uA at ss_cold), from ``signoff run signoff/boost.toml`` on
-the schematic, 300 runs. That is against a static total of 15.3 uA in large
+ff_cold in large mode (8.3e-9 uA at tt, 5.0e-5 uA at ff_hot, 1.4e-7 uA at
+ss_hot, 1.3e-12 uA at ss_cold), from ``signoff run signoff/boost.toml`` on
+the schematic, 300 runs. That is against a static total of 13.6 uA in large
 mode at tt (quiescent bench of ``signoff run signoff/nipslew.toml``,
 extracted).
 
@@ -186,26 +186,26 @@ drivers' gate charge, the tail node's charge and the input offset (nominal
 plus one seeded draw from the measured sigma). The parameters of every
 locked corner are in ``model/params``; ``model/README.md`` gives the
 equations. Against the transistors (extracted, large mode, large ladder)
-its large-panel settling differs by 11.6% at tt, the row the specification
-sets, and by 13 to 49% at the other corners (``model`` bench of ``signoff
+its large-panel settling differs by 11.9% at tt, the row the specification
+sets, and by 17 to 32% at the other corners (``model`` bench of ``signoff
 run signoff/nipslew.toml``; model figures below).
 
 =========  ==========  ==========  ==========  ==========  ==========
 Corner     large rise  large fall  small rise  small fall  error
 =========  ==========  ==========  ==========  ==========  ==========
-tt         1.39 us     1.59 us     1.52 us     1.22 us     11.6%
-ss_cold    1.54 us     1.87 us     1.67 us     1.46 us     27.8%
-ss_hot     1.43 us     1.52 us     1.77 us     1.52 us     49.4%
-ff_cold    1.30 us     1.40 us     1.26 us     0.90 us     13.4%
-ff_hot     1.26 us     1.37 us     1.36 us     1.28 us     13.0%
+tt         1.09 us     1.69 us     1.06 us     1.35 us     11.9%
+ss_cold    1.19 us     2.01 us     1.06 us     1.58 us     31.9%
+ss_hot     1.08 us     1.61 us     1.17 us     1.69 us     20.3%
+ff_cold    1.04 us     1.50 us     0.94 us     1.18 us     17.4%
+ff_hot     0.97 us     1.45 us     1.08 us     1.44 us     19.5%
 =========  ==========  ==========  ==========  ==========  ==========
 
 The model leaves out the fast start of each edge, when the tail node jumps
-with the input, and the overshoot of about 13 mV at the end of the large
-rising edge at tt. At ss_hot the transistors' tail after the rising edge
-stays near the edge of the band for 1.4 us longer than the model's. In small
-mode at tt the model settles 37% (rise) and 19% (fall) later than the
-transistors; the bench compares large mode alone. The offset
+with the input, and the overshoot of about 15 mV at the end of the large
+rising edge at tt, where the pMOS driver leaves triode near vdd-0.2 V. At
+tt it settles the large-panel rise 9% earlier and the fall 12% later than
+the transistors, and in small mode 3% (rise) and 32% (fall) later; the
+bench compares large mode alone. The offset
 sigma comes from eight mismatch samples. Noise, the supply, the reference
 current and the mode pin's transitions are not modelled.
 
@@ -222,7 +222,7 @@ Reference current
 Panel mode
    Drive small to vdd for the small panel and to vss for the large panel. In
    small mode the bias currents rise 2.5 times, for the faster settling that
-   the 2.0 us limit asks, and the rest current rises to 38.1 uA at tt
+   the 2.0 us limit asks, and the rest current rises to 33.3 uA at tt
    (extracted). The boost
    limiters take their bias from iref alone, so the limit does not grow in
    small mode.

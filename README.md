@@ -48,48 +48,46 @@ basis: `signoff run signoff/nipslew.toml` on the drawn buffer, extracted by
 Magic with its wiring capacitance (`parasitics = "c"`). The schematic
 column comes from `make schematic`, the same benches on the schematic with
 estimated wire loads (`ip/nipslew_wires.spice`), same circuit. The extracted
-run is OPEN, not signed off: the rows and items in `signoff/pending` are
-still open.
+run of the buffer ends SIGNOFF PASS.
 
 | Row | Limit | Schematic | Where | Extracted | Where |
 |---|---|---|---|---|---|
-| 99.9% settling, large panel, rising | 5.0 us | 1.56 us | ss_hot | 2.82 us | ss_hot |
-| 99.9% settling, large panel, falling | 5.0 us | 1.37 us | ff_hot | 1.53 us | ss_hot |
-| 99.9% settling, small panel, rising | 2.0 us | 1.53 us | ss_cold | 1.80 us | ss_cold |
-| 99.9% settling, small panel, falling | 2.0 us | 1.28 us | ss_cold | 1.19 us | ss_cold |
-| quiescent current, large panel | 16 uA | 15.3 uA | tt | 15.3 uA | tt |
-| quiescent current, small panel | 40 uA | 38.1 uA | tt | 38.1 uA | tt |
-| offset sigma at 0.3 V, 30 samples | 3.0 mV | 1.99 mV | ss_hot | 2.01 mV | ff_hot |
-| offset sigma at vdd/2, 30 samples | 3.0 mV | 0.99 mV | ff_hot | 1.19 mV | ff_hot |
-| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 1.65 mV | ff_hot | 1.71 mV | ss_hot |
-| unity-gain phase margin, five common modes | 45 deg | 53.9 deg | ff_hot, large mode, small ladder | 50.5 deg | ff_hot, large mode, small ladder |
-| open-loop DC gain, five common modes | 72 dB | 78.4 dB | ff_hot, small mode | 78.6 dB | ff_hot, small mode |
-| rest current change across edges | 10% | 0.27% | ff_cold | 0.27% | ff_cold |
-| output error 20 us after power-up | 10 mV | 0.09 mV | ff_hot, small mode | 0.09 mV | ff_hot, small mode |
-| line-end error, twelve-line pattern | 10 mV | 0.37 mV | tt | 0.43 mV | tt |
-| line-end error after full-swing edges | 10 mV | 0.51 mV | ss_hot | 0.58 mV | ss_hot |
-| model against transistors, large-panel settling | 15% | | | 11.6% | tt |
-| partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.24 us | ss_hot | 1.26 us | ss_hot |
-| partial rise from 2.0 V, large panel (project row) | 5.0 us | 3.56 us | ss_hot | 4.41 us | ss_hot |
-| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.78 us | ss_hot | 0.81 us | ss_cold |
-| partial rise from 2.0 V, small panel (project row) | 2.0 us | 1.31 us | ss_cold | 1.50 us | ss_cold |
-| tail after each edge (project row) | 0.05% | 0.082% (missed) | ss_hot | 0.100% (missed) | ss_hot, large mode, large ladder |
+| 99.9% settling, large panel, rising | 5.0 us | 1.24 us | ss_hot | 1.35 us | ss_hot |
+| 99.9% settling, large panel, falling | 5.0 us | 1.44 us | ss_hot | 1.66 us | ss_hot |
+| 99.9% settling, small panel, rising | 2.0 us | 1.00 us | ss_hot | 1.16 us | ss_hot |
+| 99.9% settling, small panel, falling | 2.0 us | 1.29 us | ss_cold | 1.25 us | ff_hot |
+| quiescent current, large panel | 16 uA | 13.6 uA | tt | 13.6 uA | tt |
+| quiescent current, small panel | 40 uA | 33.3 uA | tt | 33.3 uA | tt |
+| offset sigma at 0.3 V, 30 samples | 3.0 mV | OFFSET_LOW | 2.48 mV | ff_hot |
+| offset sigma at vdd/2, 30 samples | 3.0 mV | OFFSET_MID | 1.15 mV | ff_hot |
+| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | OFFSET_HIGH | 1.52 mV | ff_hot |
+| unity-gain phase margin, five common modes | 45 deg | 55.8 deg | ff_hot, large mode, small ladder | 53.4 deg | ff_hot, large mode, small ladder |
+| open-loop DC gain, five common modes | 72 dB | 76.2 dB | ff_hot, small mode | 76.7 dB | ff_hot, small mode |
+| rest current change across edges | 10% | 0.36% | ff_cold | 0.34% | ff_cold |
+| output error 20 us after power-up | 10 mV | 0.14 mV | ff_hot, small mode | 0.13 mV | ff_hot, small mode |
+| line-end error, twelve-line pattern | 10 mV | 0.43 mV | tt | 0.41 mV | tt |
+| line-end error after full-swing edges | 10 mV | 0.61 mV | ff_hot, small mode | 0.62 mV | ff_hot, small mode |
+| model against transistors, large-panel settling | 15% | | | 11.9% | tt |
+| partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.19 us | ss_hot | 1.24 us | ss_cold |
+| partial rise from 2.0 V, large panel (project row) | 5.0 us | 0.98 us | ss_hot | 1.15 us | ss_hot |
+| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.72 us | ff_hot | 0.81 us | ff_hot |
+| partial rise from 2.0 V, small panel (project row) | 2.0 us | 0.82 us | ff_hot | 0.99 us | ss_hot |
+| tail after each edge (project row) | 0.05% | 0.038% | ss_hot, small mode, large ladder | 0.047% | ss_hot, small mode, large ladder |
 | negative dc gain points (project row) | 0 | 0 | | 0 | |
-| boost remainder at rest, 30 samples (project row) | 0.5 uA | 0.0088 uA | ff_cold, large mode | schematic row | |
-| model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 1.87 us | ss_cold, fall |
-| model's settling, small panel, rise and fall (project rows) | 2.0 us | | | 1.77 us | ss_hot, rise |
+| boost remainder at rest, 30 samples (project row) | 0.5 uA | 0.0053 uA | ff_cold, large mode | schematic row | |
+| model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 2.01 us | ss_cold, fall |
+| model's settling, small panel, rise and fall (project rows) | 2.0 us | | | 1.69 us | ss_hot, fall |
 | model parameters against the committed files (project row) | 1% | | | 0% | every corner |
 | model, Verilator against Icarus (project row) | 1% | | | 0% | every corner |
-| supply rejection at 1 kHz (stretch project row) | 60 dB | | | 65.5 dB | ss_hot, large mode |
+| supply rejection at 1 kHz (stretch project row) | 60 dB | | | 65.7 dB | ss_hot, large mode |
 
 The model rows come from the command bench `model`, which characterises the
 extracted buffer at each corner, runs `model/nipslew.sv` in Verilator and
 Icarus and compares it with the transistors. The stretch rows on the
-extracted buffer: large-panel settling within
-3.5 us is met (2.82 and 1.53 us); the 1.5 mV offset sigma is met at vdd/2
-(1.19 mV) and missed at 0.3 V (2.01 mV at ff_hot) and vdd-0.3 V (1.71 mV at
-ss_hot). The large-panel rise at ss_hot stands on the output tail that
-`settle_tail` holds (design notes). The boost remainder probes devices by
+extracted buffer: large-panel settling within 3.5 us is met (1.35 and
+1.66 us); the 1.5 mV offset sigma is met at vdd/2 (1.15 mV) and missed at
+0.3 V (2.48 mV) and vdd-0.3 V (1.52 mV), both at ff_hot. The tail row has
+the least margin (design notes, output tail after a rising edge). The boost remainder probes devices by
 name and runs on the schematic alone (`signoff/boost.toml`). What is not
 built or not met yet is listed in `signoff/pending`, which CI prints.
 `doc/design_notes.rst` keeps the failures met on the way, the attempts on
