@@ -216,7 +216,7 @@ Reference current
    Feed iref from a current source into the pin, 1.0 uA for every buffer. The
    pin sits one nMOS gate-source voltage above vss (about 1 V). Every bias
    current and the rest current follow iref: in large mode the rest current
-   is 13.8, 15.3 and 16.8 uA at 0.9, 1.0 and 1.1 uA at tt (``make
+   is 12.3, 13.6 and 14.9 uA at 0.9, 1.0 and 1.1 uA at tt (``make
    crossings``, extracted).
 
 Panel mode
@@ -230,7 +230,7 @@ Panel mode
 Open mode pin
    A pull-down of about 50 nA holds an open small pin low, so the buffer runs
    in large mode, with the same rest current and settling as with the pin
-   driven low (crossing ``tt_small_open``: 15.3 uA, large-panel rise 1.48 us).
+   driven low (crossing ``tt_small_open``: 13.6 uA, large-panel rise 1.20 us).
 
 Load range
    The settling figures cover the two ladders above, driven at the pin.

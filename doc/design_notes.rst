@@ -487,9 +487,9 @@ output rested 4.68 mV below its input at 0.2 V, the static error of the
 section below), ``settle_tail`` up to 0.127%, and ``iq_large`` at 16.5 uA
 with iref at 1.1 uA.
 
-The run on the current GDS (isolated floating nMOS, subtraction gates on
-their own diodes, 24 x 24 um Miller capacitors) also ends SIGNOFF FAIL, with
-two rows missed. Worst figure of each case (settling in us, line-end error
+The run on the GDS with isolated floating nMOS, subtraction gates on
+their own diodes and 24 x 24 um Miller capacitors, before the tail repair,
+also ended SIGNOFF FAIL, with two rows missed. Worst figure of each case (settling in us, line-end error
 and start-up error (pwr up) in mV, tail in %, margin in deg, gain in dB,
 rest current in uA):
 
@@ -521,6 +521,31 @@ in any case. The misses:
   for the 1.0 uA the specification names. Not a fault.
 
 The small-panel fall at ff, 85 C and 4.5 V now settles in 1.18 us.
+
+After the tail repair (attempt 8 of the output tail) ``make crossings``
+ends SIGNOFF PASS on the extracted buffer, every row met in every case
+(``signoff run crossings/crossings.toml``, 105 s on 4 cores):
+
+==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
+case                large  large  small  small  line  tail   PM    gain  pwr   iq
+                    rise   fall   rise   fall   end                      up
+==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
+tt                  1.20   1.51   1.03   1.02   0.41  0.028  59.9  89.0  0.04  13.6
+ss_rclow_cold       1.01   1.29   0.89   1.04   0.37  0.022  54.6  94.9  0.02
+ss_rclow_hot        1.20   1.46   0.98   1.21   0.63  0.046  50.9  81.9  0.09
+ff_rchigh_cold      1.03   1.49   0.93   1.21   0.27  0.015  69.4  92.4  0.03
+ff_rchigh_hot       1.36   1.73   1.22   1.18   0.65  0.035  65.8  76.7  0.13
+ff_hot_4v5          1.12   1.41   1.00   1.22   0.74  0.043  51.7  77.5  0.14
+tt_iref_low         1.27   1.60   1.10   1.12   0.40  0.028  58.7  89.8  0.04  12.3
+tt_iref_high        1.14   1.43   0.97   0.94   0.42  0.028  60.9  88.2  0.05  14.9
+ss_hot_iref_low     1.43   1.77   1.22   1.24   0.53  0.047  62.6  84.0  0.08
+ff_cold_iref_high   0.95   1.20   0.84   0.99   0.29  0.015  58.5  91.8  0.03
+tt_small_open       1.20   1.51                 0.41  0.028  59.9  92.6  0.03  13.6
+==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
+
+The rest current now stays under 16 uA with iref at 1.1 uA (14.9 uA), and
+the tail under 0.05% in every case (0.047% at ss with iref at 0.9 uA, the
+least margin).
 
 An earlier run on the schematic with estimated wire loads, with the loop
 bench's old stepped DC sweep, met every settling row everywhere (large

@@ -70,7 +70,7 @@ Plan review
      - A pull-down of about 50 nA, mirrored from iref, holds an open pin low.
      - The crossing ``tt_small_open`` of ``make crossings`` (settle, loop,
        powerup and quiescent with the pin on 1e15 Ohm), on the extracted
-       buffer: large mode at 15.3 uA, as with the pin driven low (design
+       buffer: large mode at 13.6 uA, as with the pin driven low (design
        notes, crossings).
    * - R7
      - A leftover phrase in the ladder sentence of the plan.

@@ -47,7 +47,10 @@ load combinations each row names. The extracted column is the sign-off
 basis: `signoff run signoff/nipslew.toml` on the drawn buffer, extracted by
 Magic with its wiring capacitance (`parasitics = "c"`). The schematic
 column comes from `make schematic`, the same benches on the schematic with
-estimated wire loads (`ip/nipslew_wires.spice`), same circuit. The extracted
+estimated wire loads (`ip/nipslew_wires.spice`), same circuit; its offset
+rows come from `signoff sim` of the offset bench on the same configuration,
+30 samples at each corner, because in that run 52 of 300 offset runs lost
+their measurement to a Python environment being rebuilt beside it. The extracted
 run of the buffer ends SIGNOFF PASS.
 
 | Row | Limit | Schematic | Where | Extracted | Where |
@@ -58,9 +61,9 @@ run of the buffer ends SIGNOFF PASS.
 | 99.9% settling, small panel, falling | 2.0 us | 1.29 us | ss_cold | 1.25 us | ff_hot |
 | quiescent current, large panel | 16 uA | 13.6 uA | tt | 13.6 uA | tt |
 | quiescent current, small panel | 40 uA | 33.3 uA | tt | 33.3 uA | tt |
-| offset sigma at 0.3 V, 30 samples | 3.0 mV | OFFSET_LOW | 2.48 mV | ff_hot |
-| offset sigma at vdd/2, 30 samples | 3.0 mV | OFFSET_MID | 1.15 mV | ff_hot |
-| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | OFFSET_HIGH | 1.52 mV | ff_hot |
+| offset sigma at 0.3 V, 30 samples | 3.0 mV | 2.62 mV | ff_hot | 2.48 mV | ff_hot |
+| offset sigma at vdd/2, 30 samples | 3.0 mV | 1.17 mV | ff_hot | 1.15 mV | ff_hot |
+| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 1.72 mV | ff_hot | 1.52 mV | ff_hot |
 | unity-gain phase margin, five common modes | 45 deg | 55.8 deg | ff_hot, large mode, small ladder | 53.4 deg | ff_hot, large mode, small ladder |
 | open-loop DC gain, five common modes | 72 dB | 76.2 dB | ff_hot, small mode | 76.7 dB | ff_hot, small mode |
 | rest current change across edges | 10% | 0.36% | ff_cold | 0.34% | ff_cold |
