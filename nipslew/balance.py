@@ -1,6 +1,6 @@
 import sys
 
-from nipslew.waveform import DataError, parser, read, run, seconds
+from nipslew.waveform import DataError, line_parser, read, run
 
 PROGRAM = "nipslew.balance"
 
@@ -26,10 +26,7 @@ def measure(options, folder):
 
 
 def main(argv=None):
-    arguments = parser(PROGRAM)
-    arguments.add_argument("--start", type=seconds, required=True, help="start of the first line (s)")
-    arguments.add_argument("--line", type=seconds, required=True, help="line time (s)")
-    return run(PROGRAM, arguments, measure, argv)
+    return run(PROGRAM, line_parser(PROGRAM, counted=False), measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import sys
 
 from nipslew.levels import BITS, decode, ideal, lsb
-from nipslew.waveform import DataError, parser, read, run, seconds
+from nipslew.waveform import DataError, line_parser, read, run
 
 PROGRAM = "nipslew.slice_function"
 # codes and pol are read just before the line ends, clear of the next line's edges
@@ -44,11 +44,7 @@ def measure(options, folder):
 
 
 def main(argv=None):
-    arguments = parser(PROGRAM)
-    arguments.add_argument("--start", type=seconds, required=True, help="start of the first line (s)")
-    arguments.add_argument("--line", type=seconds, required=True, help="line time (s)")
-    arguments.add_argument("--lines", type=int, required=True, help="number of lines")
-    return run(PROGRAM, arguments, measure, argv)
+    return run(PROGRAM, line_parser(PROGRAM), measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import sys
 
-from nipslew.waveform import DataError, band_exit, parser, read, run, seconds, warn
+from nipslew.waveform import DataError, band_exit, line_parser, read, run, warn
 
 PROGRAM = "nipslew.slice_settle"
 BAND = 1e-3
@@ -70,11 +70,7 @@ def measure(options, folder):
 
 
 def main(argv=None):
-    arguments = parser(PROGRAM)
-    arguments.add_argument("--start", type=seconds, required=True, help="start of the first line (s)")
-    arguments.add_argument("--line", type=seconds, required=True, help="line time (s)")
-    arguments.add_argument("--lines", type=int, required=True, help="number of lines")
-    return run(PROGRAM, arguments, measure, argv)
+    return run(PROGRAM, line_parser(PROGRAM), measure, argv)
 
 
 if __name__ == "__main__":

@@ -27,6 +27,16 @@ def parser(program):
     return result
 
 
+def line_parser(program, counted=True):
+    # the slice benches' line timing: first line start, line time, line count
+    result = parser(program)
+    result.add_argument("--start", type=seconds, required=True, help="start of the first line (s)")
+    result.add_argument("--line", type=seconds, required=True, help="line time (s)")
+    if counted:
+        result.add_argument("--lines", type=int, required=True, help="number of lines")
+    return result
+
+
 def aliases(name):
     name = name.lower()
     result = {name}
