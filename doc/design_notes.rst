@@ -877,3 +877,12 @@ Dropped; the row is pending with 3.05 mV. The mirror's L sets both the
 offset near the rails and the gate charge that the pairs must move after
 an edge, so the next step is a mirror whose gate swing does not follow the
 boosted branch current.
+
+Model test bound
+----------------
+After the tail repair ``tests/test_model.py`` failed: its check that every
+figure of the model's testbench lies between zero and one line period
+(7.4) was also applied to the slew rates, in V/us, and the model's rising
+slew at tt now reads 7.50 V/us. The settling times keep the 7.4 us bound;
+the slew rates are held below the full step over the input's 100 ns edge
+(46 V/us).

@@ -296,5 +296,7 @@ def test_model_agrees_in_both_simulators(tmp_path):
         folder.mkdir()
         results[name] = bench.figures(simulate(folder, "tb_nipslew", sources, include), bench.FIGURES)
     assert bench.relative_difference(results["verilator"], results["icarus"]) < 1.0
+    # settling within the line, slew no faster than the full step over the input's 100 ns edge
     for name, number in results["verilator"].items():
-        assert 0 < number < 7.4, name
+        bound = 7.4 if name.endswith("_us") else 4.6 / 0.1
+        assert 0 < number < bound, name
