@@ -31,7 +31,7 @@ $(VENV)/.installed: requirements.txt
 	@touch $@
 
 # main job: the settle bench at the typical corner
-run: setup
+run: setup gds
 	signoff sim signoff/nipslew.toml settle --corner tt
 
 test: pytest signoff pending
