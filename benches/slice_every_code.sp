@@ -1,5 +1,6 @@
 nipslew slice_every_code: every code of both paths at the pins, 32 codes a run and the code
-* before them, so that every step between two codes is read
+* before them, so that every step between two codes is read; the loop ends
+* half a code past the last, since the .csparam arrives a rounding short of it
 .include ip/nipslew_pair.spice
 .include benches/panel_ladder.spice
 .include benches/gamma_references.spice
@@ -67,7 +68,7 @@ set wr_vecnames
 set wr_singlescale
 
 let code = first
-while code <= last
+while code < last + 0.5
   let bit = 0
   foreach source vdp0 vdp1 vdp2 vdp3 vdp4 vdp5 vdp6 vdp7
     let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
