@@ -886,3 +886,29 @@ figure of the model's testbench lies between zero and one line period
 slew at tt now reads 7.50 V/us. The settling times keep the 7.4 us bound;
 the slew rates are held below the full step over the input's 100 ns edge
 (46 V/us).
+
+Slice runs outside CI
+---------------------
+``make sweeps`` runs ``sweeps/slice_sweeps.toml``: every code of both paths
+at the pins (512 operating points a corner, in eight runs of 32 codes and
+the code before them, with pol low so that the positive path drives col_a
+and the negative path col_b) and slice_function (twelve lines of random
+codes in share mode, large panel) at every locked corner, with the buffer
+extracted and the slice's own blocks on their schematics.
+
+The first run (``signoff run sweeps/slice_sweeps.toml -j 4``, 1,945 s)
+ended SIGNOFF ERROR: the eight runs of the last block stopped at code 254.
+The deck's loop ran while the code stayed at most the last code, and the
+last code, 255 from a ``.csparam``, arrived as 254.99999999999997. The loop
+now ends half a code past it, and the last block was run again at the five
+corners (``signoff sim sweeps/slice_sweeps.toml slice_every_code --at
+block=7``). With the other seven blocks of the first run:
+
+- pin minus its ideal level, every code: at most 0.040 LSB on the positive
+  path (ff_hot, codes 31 to 63) and 0.048 LSB on the negative path (ff_hot,
+  codes 223 to 255), against the 0.25 LSB of the walked-code row;
+- step between adjacent codes at the pin, less one LSB: at most
+  0.0012 LSB on either path (ff_cold);
+- slice_function line-end error: 0.084 LSB at tt, 0.088 at ss_cold, 0.124
+  at ss_hot, 0.080 at ff_cold and 0.113 at ff_hot, against 0.5 LSB, worst on
+  col_b.
