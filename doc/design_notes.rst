@@ -912,3 +912,13 @@ block=7``). With the other seven blocks of the first run:
 - slice_function line-end error: 0.084 LSB at tt, 0.088 at ss_cold, 0.124
   at ss_hot, 0.080 at ff_cold and 0.113 at ff_hot, against 0.5 LSB, worst on
   col_b.
+
+CI time
+-------
+``.ci/run`` on a clean clone with an empty HOME, eight cores, took 23 min
+10 s with the set-up, the virtual environment and the GDS: pytest 81 s
+(352 passed), ``signoff run`` of ``signoff/boost.toml`` 46 s,
+``signoff/layout.toml`` 10 s, ``signoff/nipslew.toml`` 405 s (SIGNOFF PASS)
+and ``signoff/slice.toml`` 834 s (SIGNOFF OPEN, with the three slice rows of
+``signoff/pending`` missed). In the slice's run the 150 slice_deviation
+samples take the largest share of the CPU time, about 20 s each.
