@@ -1,17 +1,14 @@
 import sys
 
-from nipslew.waveform import DataError, line_parser, read, run
+from nipslew.waveform import DataError, line_parser, read_lines, run
 
 PROGRAM = "nipslew.balance"
 
 
 def measure(options, folder):
     start, line = options.start, options.line
-    if line <= 0:
-        raise DataError("--line must be positive")
-    table = read(folder, "balance.dat", ["time", "v(col_a)", "v(col_b)", "v(vdd)"])
+    table = read_lines(folder, "balance.dat", ["time", "v(col_a)", "v(col_b)", "v(vdd)"], start, line, 2)
     ends = (start + line, start + 2 * line)
-    table.cover(start, ends[-1])
     middle = table.at(table["v(vdd)"], ends[-1]) / 2
 
     # the two lines put each column once above and once below mid-rail

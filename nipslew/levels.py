@@ -2,6 +2,7 @@ from nipslew.waveform import DataError
 
 TOP_CODE = 255
 BITS = 8
+MARGIN = 0.2
 
 
 def ideal(code, first, last):
@@ -19,10 +20,11 @@ def lsb(first, last):
 
 
 def decode(bits, high):
-    # bit voltages, least significant first, against a 5 V logic level
+    # logic voltages, least significant first, each within a fifth of the
+    # supply from a rail
     code = 0
     for position, level in enumerate(bits):
-        if abs(level - high / 2) < 0.25 * high:
+        if MARGIN * high < level < (1 - MARGIN) * high:
             raise DataError(f"bit {position} at {level:.3g} V is neither low nor high")
         if level > high / 2:
             code |= 1 << position

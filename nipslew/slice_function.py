@@ -1,7 +1,7 @@
 import sys
 
 from nipslew.levels import BITS, decode, ideal, lsb
-from nipslew.waveform import DataError, line_parser, read, run
+from nipslew.waveform import line_parser, read_lines, run
 
 PROGRAM = "nipslew.slice_function"
 # codes and pol are read just before the line ends, clear of the next line's edges
@@ -13,10 +13,7 @@ NAMES = ["time", "v(col_a)", "v(col_b)", "v(pol)", "v(vdd)",
 
 def measure(options, folder):
     start, line, lines = options.start, options.line, options.lines
-    if line <= 0 or lines < 1:
-        raise DataError("--line must be positive and --lines at least 1")
-    table = read(folder, "slice_function.dat", NAMES)
-    table.cover(start, start + lines * line)
+    table = read_lines(folder, "slice_function.dat", NAMES, start, line, lines)
 
     errors = []
     for number in range(1, lines + 1):

@@ -1,15 +1,13 @@
 import sys
 
-from nipslew.waveform import DataError, band_exit, line_parser, read, run, warn
+from nipslew.levels import decode
+from nipslew.waveform import DataError, band_exit, line_parser, read_lines, run, warn
 
 PROGRAM = "nipslew.slice_settle"
 BAND = 1e-3
 MIN_STEP = 1e-3
 NAMES = ["time", "v(col_a)", "v(col_b)", "v(xslice.vinp)", "v(xslice.vinn)", "v(pol)", "v(vdd)"]
 COLUMNS = ("a", "b")
-
-# pol must sit within this fraction of the supply from a rail at each line end
-POL_MARGIN = 0.2
 
 
 def settling(table, column, start, stop, target):
@@ -27,21 +25,20 @@ def targets(table, instant):
     pol = table.at(table["v(pol)"], instant)
     if supply <= 0:
         raise DataError(f"{table.filename}: supply is {supply:.6g} V at {instant:.6g} s")
-    if POL_MARGIN * supply < pol < (1 - POL_MARGIN) * supply:
-        raise DataError(f"{table.filename}: pol is {pol:.6g} V at {instant:.6g} s, neither low nor high")
     positive = table.at(table["v(xslice.vinp)"], instant)
     negative = table.at(table["v(xslice.vinn)"], instant)
-    if pol > supply / 2:
+    try:
+        high = decode([pol], supply)
+    except DataError as error:
+        raise DataError(f"{table.filename}: pol at {instant:.6g} s: {error}")
+    if high:
         return {"a": negative, "b": positive}
     return {"a": positive, "b": negative}
 
 
 def measure(options, folder):
     first, line, lines = options.start, options.line, options.lines
-    if line <= 0 or lines < 1:
-        raise DataError("--line must be positive and --lines at least 1")
-    table = read(folder, "slice_settle.dat", NAMES)
-    table.cover(first, first + lines * line)
+    table = read_lines(folder, "slice_settle.dat", NAMES, first, line, lines)
 
     times, errors = [], []
     for number in range(1, lines + 1):

@@ -37,6 +37,15 @@ def line_parser(program, counted=True):
     return result
 
 
+def read_lines(folder, filename, names, start, line, lines):
+    # a slice bench's waveform, checked to hold every line from the first
+    if line <= 0 or lines < 1:
+        raise DataError("--line must be positive and --lines at least 1")
+    table = read(folder, filename, names)
+    table.cover(start, start + lines * line)
+    return table
+
+
 def aliases(name):
     name = name.lower()
     result = {name}
