@@ -922,3 +922,9 @@ CI time
 and ``signoff/slice.toml`` 834 s (SIGNOFF OPEN, with the three slice rows of
 ``signoff/pending`` missed). In the slice's run the 150 slice_deviation
 samples take the largest share of the CPU time, about 20 s each.
+
+A second clean-clone run after the measurement code's line reader and
+logic decoder were shared took 27 min 58 s: pytest 90 s, boost 50 s,
+layout 12 s, nipslew 443 s and slice 1,067 s, the same verdicts and the same
+pending rows. The two runs differ only in how busy the machine was; the
+slice's share of the 30 minutes is its tightest point.
