@@ -4,6 +4,8 @@ nipslew settle: falling and rising full-swing edges from rest at vdd-0.2
 
 .param small_mode=0 small_load=0 iref_ua=1.0 mode_open=0
 .param top={vdd-0.2} bottom=0.2
+.csparam top={top}
+.csparam bottom={bottom}
 
 vdd vdd 0 {vdd}
 
@@ -28,6 +30,14 @@ set wr_singlescale
 save v(dac) v(out) i(vdd)
 tran 2n 26.8u 0 10n
 wrdata settle.dat v(dac) v(out) i(vdd)
+
+* static output at both input levels, same sample
+alter vdac dc = $&bottom
+op
+wrdata settle_bottom.dat v(dac) v(out)
+alter vdac dc = $&top
+op
+wrdata settle_top.dat v(dac) v(out)
 .endc
 
 .end

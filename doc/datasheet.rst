@@ -82,26 +82,30 @@ at 4.5 V, -30 C and 85 C with high resistors and capacitors; ff at 5.5 V,
 names, from ``signoff run signoff/nipslew.toml`` on the drawn buffer extracted
 with its wiring capacitance. Minimum and maximum are over the corners, typical
 is the tt figure (the worst combination at tt). Offsets are the sigma of 30
-mismatch samples.
+mismatch samples. The settling rows are those of the nominal buffer; the
+rows below them give the worst of 30 mismatch samples at each corner, each
+sample settling around its own static output at the final input level.
 
 =================================================  =====  =======  =======  =======  =====
 Parameter                                          Limit  Minimum  Typical  Maximum  Unit
 =================================================  =====  =======  =======  =======  =====
-99.9% settling, large panel, rising                5.0    1.02     1.22     1.38     us
-99.9% settling, large panel, falling               5.0    1.28     1.42     1.61     us
-99.9% settling, small panel, rising                2.0    0.88     1.03     1.15     us
-99.9% settling, small panel, falling               2.0    0.96     0.96     1.25     us
+99.9% settling, large panel, rising                5.0    1.08     1.30     1.48     us
+Same, worst of 30 mismatch samples                 5.0    1.23     1.50     1.76     us
+99.9% settling, large panel, falling               5.0    1.41     1.56     1.75     us
+Same, worst of 30 mismatch samples                 5.0    3.10     3.44     3.78     us
+99.9% settling, small panel, rising                2.0    0.93     1.11     1.27     us
+99.9% settling, small panel, falling               2.0    1.13     1.26     1.36     us
 Quiescent current, large-panel mode (tt only)      16     \-       13.6     \-       uA
 Quiescent current, small-panel mode (tt only)      40     \-       33.3     \-       uA
-Input offset sigma at 0.3 V                        3.0    2.08     2.13     2.22     mV
-Input offset sigma at vdd/2                        3.0    1.16     1.19     1.22     mV
-Input offset sigma at vdd-0.3 V                    3.0    1.62     1.69     1.75     mV
-Unity-gain phase margin, five common modes         45     62.2     67.8     \-       deg
+Input offset sigma at 0.3 V                        3.0    2.79     2.83     2.95     mV
+Input offset sigma at vdd/2                        3.0    1.31     1.35     1.38     mV
+Input offset sigma at vdd-0.3 V                    3.0    1.76     1.86     1.94     mV
+Unity-gain phase margin, five common modes         45     62.4     68.2     \-       deg
 Open-loop DC gain, five common modes               72     76.7     89.0     \-       dB
-Rest current change across full-swing edges        10     \-       0.35     0.36     %
+Rest current change across full-swing edges        10     \-       0.38     0.39     %
 Output error 20 us after power-up                  10     \-       0.04     0.13     mV
-Line-end error after full-swing edges              10     \-       0.51     0.70     mV
-Error late in each line (tail)                     0.05   \-       0.026    0.045    %
+Line-end error after full-swing edges              10     \-       0.35     0.62     mV
+Error late in each line (tail)                     0.05   \-       0.028    0.049    %
 =================================================  =====  =======  =======  =======  =====
 
 Schematic against the drawn strip, worst over the corners (schematic with
@@ -111,19 +115,20 @@ estimated wire loads from ``make schematic``; extracted strip from
 =================================================  =====  =========  =========  =====
 Parameter                                          Limit  Schematic  Extracted  Unit
 =================================================  =====  =========  =========  =====
-99.9% settling, large panel, rising                5.0    1.24       1.38       us
-99.9% settling, large panel, falling               5.0    1.44       1.61       us
-99.9% settling, small panel, rising                2.0    1.00       1.15       us
-99.9% settling, small panel, falling               2.0    1.29       1.25       us
-Input offset sigma at 0.3 V                        3.0    2.62       2.22       mV
-Unity-gain phase margin, five common modes         45     55.8       62.2       deg
+99.9% settling, large panel, rising                5.0    1.34       1.48       us
+99.9% settling, large panel, falling               5.0    1.57       1.75       us
+99.9% settling, small panel, rising                2.0    1.12       1.27       us
+99.9% settling, small panel, falling               2.0    1.29       1.36       us
+Input offset sigma at 0.3 V                        3.0    2.93       2.95       mV
+Unity-gain phase margin, five common modes         45     55.7       62.4       deg
 Open-loop DC gain, five common modes               72     76.2       76.7       dB
-Error late in each line (tail)                     0.05   0.038      0.045      %
+Error late in each line (tail)                     0.05   0.041      0.049      %
 =================================================  =====  =========  =========  =====
 
 The tail row, the largest error from 2.5 us after each edge to the end of
-its line, has the least margin: 0.045% at ss_hot in small mode with the
-large ladder (design notes, output tail after a rising edge).
+its line, has the least margin: 0.049% at ss_hot in large mode with the
+small ladder (design notes, output tail after a rising edge and settling
+over mismatch).
 
 Supply rejection
 ----------------
@@ -150,10 +155,10 @@ Rest current
 
 The rest current spreads over mismatch with the driver currents that the
 class-AB loops set, replica against driver. The boost adds nothing to it at
-rest: its summed remainder is at most 0.0053 uA in any of 30 samples in
+rest: its summed remainder is at most 0.12 uA in any of 30 samples in
 either mode at each of the five locked corners and five input levels, at
-ff_cold in large mode (8.3e-9 uA at tt, 5.0e-5 uA at ff_hot, 1.4e-7 uA at
-ss_hot, 1.3e-12 uA at ss_cold), from ``signoff run signoff/boost.toml`` on
+ff_cold in large mode (3.9e-6 uA at tt, 0.024 uA at ff_hot, 6.6e-7 uA at
+ss_hot, 0.030 uA at ss_cold), from ``signoff run signoff/boost.toml`` on
 the schematic, 300 runs. That is against a static total of 13.6 uA in large
 mode at tt (quiescent bench of ``signoff run signoff/nipslew.toml``,
 extracted).
@@ -183,12 +188,14 @@ model:
 Layout
 ------
 
-The buffer is drawn as one strip of the channel pitch, 31.00 x 209.31 um
-(6,489 um2), so that buffers abut side by side across a column array
+The buffer is drawn as one strip of the channel pitch, 31.00 x 232.84 um
+(7,218 um2), so that buffers abut side by side across a column array
 (``layout/nipslew.py``). From the supply rails at the bottom: the drivers
 with their sense fingers, the bottom mirror in common centroid, the
 floating class-AB pair and the summing stage's floating source in isolated
-p-wells, the cascodes, the upper vdd well with the top sources, tails and
+p-wells, the cascodes, the upper vdd well with the boost mirror, the
+boost's copies into the top folding nodes (four rows of series chains, the
+fa and fb chains swapped in the middle rows), the top sources, tails and
 bias pMOS, the bias nMOS and replicas, and both input pairs in two-row
 common-centroid quads under the two 24 x 24 um MIM Miller capacitors.
 Each net runs on one vertical met3 trunk. The pins: inp at the top edge
@@ -210,11 +217,11 @@ the polarity switch each, 31 um wide:
 ======================  =========  ===========  =========
 Cell                    Width, um  Height, um   Area, um2
 ======================  =========  ===========  =========
-nipslew                 31.00      209.31       6,489
+nipslew                 31.00      232.84       7,218
 decoder_p, decoder_n    31.00      825.875      25,602
 gamma_string            40.38      784.40       31,674
 polarity_switch         62.00      68.95        4,275
-nipslew_pair            160.76     1140.13      183,288
+nipslew_pair            160.76     1163.665     187,071
 ======================  =========  ===========  =========
 
 .. image:: nipslew_pair_layout.png
@@ -226,31 +233,34 @@ Real-number model
 module, for chip simulation in Verilator or Icarus. The buffer drives a
 current into the first section, so the ladder loads it back. The model
 covers the output stage's class-AB law clipped at the peak currents, the
-boost, the slew current against input difference, a two-pole loop, the
+boost with the lag of its mirror node, the slew current against input difference, a two-pole loop, the
 drivers' gate charge, the tail node's charge and the input offset (nominal
 plus one seeded draw from the measured sigma). The parameters of every
 locked corner are in ``model/params``; ``model/README.md`` gives the
 equations. Against the transistors (extracted, large mode, large ladder)
-its large-panel settling differs by 14.7% at tt, the row the specification
-sets, and by 23 to 27% at the other corners (``model`` bench of
+its large-panel settling differs by 12.1% at tt, the row the specification
+sets, and by 17.8 to 22.5% at the other corners (``model`` bench of
 ``model/update_params.sh``, on the extracted buffer strip; model figures
 below).
 
 =========  ==========  ==========  ==========  ==========  ==========
 Corner     large rise  large fall  small rise  small fall  error
 =========  ==========  ==========  ==========  ==========  ==========
-tt         1.06 us     1.63 us     1.00 us     1.29 us     14.7%
-ss_cold    1.15 us     2.00 us     0.98 us     1.51 us     27.2%
-ss_hot     1.07 us     1.56 us     1.15 us     1.56 us     22.8%
-ff_cold    0.98 us     1.59 us     0.86 us     1.18 us     24.7%
-ff_hot     0.93 us     1.34 us     1.04 us     1.40 us     23.7%
+tt         1.18 us     1.75 us     0.99 us     1.31 us     12.1%
+ss_cold    1.30 us     2.11 us     0.98 us     1.50 us     22.5%
+ss_hot     1.21 us     1.74 us     1.17 us     1.66 us     18.4%
+ff_cold    1.10 us     1.70 us     0.75 us     1.19 us     20.7%
+ff_hot     1.05 us     1.48 us     1.01 us     1.48 us     17.8%
 =========  ==========  ==========  ==========  ==========  ==========
 
 The model leaves out the fast start of each edge, when the tail node jumps
 with the input, and the overshoot at the end of the large rising edge,
 where the pMOS driver leaves triode near vdd-0.2 V. At tt it settles the
-large-panel rise 14% earlier and the fall 15% later than the transistors
-(1.22 and 1.42 us); the bench compares large mode alone. The offset
+large-panel rise 10% earlier and the fall 12% later than the transistors
+(1.30 and 1.56 us); the bench compares large mode alone. The boost's lag
+is one time constant a side, read from a full step of a driver gate
+(about 60 ns), while the mirror node of the transistors first has to turn
+its copies on and then follows more quickly. The offset
 sigma comes from eight mismatch samples. Noise, the supply, the reference
 current and the mode pin's transitions are not modelled.
 
@@ -276,7 +286,7 @@ Open mode pin
    A pull-down of about 50 nA holds an open small pin low, so the buffer runs
    in large mode, with the same rest current and settling as with the pin
    driven low (crossing ``tt_small_open`` on the strip: 13.6 uA, large-panel
-   rise 1.22 us).
+   rise 1.30 us).
 
 Load range
    The settling figures cover the two ladders above, driven at the pin.

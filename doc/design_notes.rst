@@ -580,8 +580,9 @@ tt_small_open       1.22   1.42                 0.51  0.026  67.8  92.6  0.03  1
 ==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
 
 The tail at a reference current 10% low lies outside the locked corners
-and stays a recorded failure; at the locked corners the tail reads 0.045%
-at worst (ss_hot, small mode, large ladder).
+and stays a recorded failure; at the locked corners the tail read 0.045%
+at worst (ss_hot, small mode, large ladder) until the copies of the section
+on settling over mismatch.
 
 Static error at the low rail
 ----------------------------
@@ -974,8 +975,9 @@ its own klayout.db script under ``layout/``, which writes
 decoder trees, one loop over the tree), ``gamma_string.py``,
 ``polarity_switch.py`` and ``nipslew_pair.py``, which reads the others'
 GDS and places them. ``kit.py`` holds the kit's layer numbers and the
-device primitives that every script uses. Cell sizes, read from the GDS
-that ``make gds`` writes:
+device primitives that every script uses. Cell sizes as the strips were
+first drawn, read from the GDS that ``make gds`` wrote (the buffer strip and
+the slice grew later, section on settling over mismatch):
 
 ======================  =========  ===========  =========
 cell                    width um   height um    area um2
@@ -1348,3 +1350,143 @@ A second clean-clone run, after only the documents and the reasons in
 signoff/pending had changed, took
 2,566 s: nipslew 828 s, slice_cells 830 s, boost 116 s, layout 23 s,
 decoder 398 s and slice 2,463 s, with the same verdicts and pending rows.
+
+Settling over mismatch
+----------------------
+A source driver repeats the buffer in every column, and every column has its
+own mismatch, so every sample must settle within the row's limit. The rows
+``settle_large_rise_samples`` and ``settle_large_fall_samples`` run the settle
+bench on 30 fixed-seed mismatch samples of the extracted strip at every locked
+corner, large mode with the large ladder, and hold each sample to 5.0 us. The
+band is taken around the sample's own output at the final input level: the
+settle deck ends with an operating point at each of its two input levels, and
+``nipslew.settle --own-level`` reads them (``rise_own_us``, ``fall_own_us``),
+so that a sample's static offset counts only in the offset rows.
+
+On the strip as it was (``signoff sim signoff/nipslew.toml settle`` at the
+five corners, extracted):
+
+==========  ===============  ===============  ===============
+corner      rise: missed,    fall: missed,    median of the
+            worst            worst            two edges
+==========  ===============  ===============  ===============
+tt          1, 5.14 us       1, 5.82 us       1.23, 2.14 us
+ss_cold     1, 5.05 us       1, 5.79 us       1.11, 2.04 us
+ss_hot      4, 5.46 us       3, 5.82 us       1.38, 2.36 us
+ff_cold     0, 1.23 us       1, 5.86 us       1.02, 1.61 us
+ff_hot      4, 5.19 us       1, 5.92 us       1.22, 2.04 us
+==========  ===============  ===============  ===============
+
+Ten of the 150 rising and seven of the 150 falling samples missed 5.0 us. In
+such a sample the pin sits a few millivolts off its own level until the end
+of the line. The offset moves with the output current while the boost
+conducts: the two boost copies into the top folding nodes (one 4/2 um finger
+each) differ, and their difference, a current proportional to B, must be
+balanced by the input pairs. On the schematic (30 samples at tt, operating
+points with a DC current drawn from or pushed into out, a short deck not
+kept) the offset moved between rest and 100 uA of output current with a
+sigma of 5.16 mV at 0.2 V and 3.41 mV at vdd-0.2 V, up to 10.0 mV, against a
+band of 4.6 mV. The boost starts near 10 uA of output current, and after a
+full-swing edge the large ladder draws more than that for about 5 us, so the
+shifted offset lasts through the settling window.
+
+Attempts, each judged on the extracted strip at the five corners with the
+settle bench (nominal figures, and the 150 samples where named):
+
+1. Each copy one 20/8 um device, drawn as a cross-coupled quad of 10 um
+   fingers. Both sample rows were met (3.95 and 3.42 us at worst), but
+   ``settle_tail`` read 0.053% (ss_hot, small mode, large ladder) against
+   0.05%. Against the 4/2 um diode a longer copy loses current to the
+   threshold's roll-off: a 20/8 um copy gives 0.6 B at the onset of the
+   boost and 0.96 B at 100 uA of output current, against 0.93 B for the
+   diode's own finger. At 16/8 um a one-sided n pair starved, and the tail
+   read 0.36% at ss_cold in large mode with the small ladder; 18/8, 16/6
+   and 12/4 um read 0.051, 0.056 and 0.060% at worst.
+2. Each copy sixteen of the diode's own 4/2 um fingers, four series chains
+   of four. On the schematic the tail stayed as it was (0.033%), but on the
+   strip the large-mode falls with the small ladder slowed (2.49 us at
+   ss_cold) and the tail read 0.088% there: the chains give 0.85 to 0.88 B at 30 to
+   100 uA of output current, where the diode's finger gives 0.94 B.
+3. The chains' fingers widened to 4.2, 4.4, 4.5, 4.6 and 4.7 um: the worst
+   tail read 0.055, 0.051, 0.049, 0.049 and 0.050%, and three chains of
+   three 4.4 um fingers 0.053%. A wider finger helps the large-mode falls
+   with the small ladder and hurts the rising tail in small mode with the
+   large ladder, and 4.5 um balances the two.
+
+Three other changes were tried on the schematic alone and dropped: a third
+subtraction unit, which still left 3 of 180 samples over 5.0 us (tt, ss_hot,
+ss_cold) and slowed the small-panel rise to 1.60 us at ss_cold; all five
+mirror devices at 12/6 or 16/8 um, whose gate capacitance on the mirror
+node slowed the small-panel rise to 1.20 and 1.37 us at ss_hot; and a pMOS
+holding the mirror node 0.5 V under vdd at rest, which did not move the
+tail.
+
+Attempt 3 with 4.5 um fingers is the circuit now (``ip/tail_boost.spice``,
+``layout/nipslew.py``): each copy is four chains of four 4.5/2 um fingers,
+144 um2 against 8 um2, drawn as four rows across the strip with the fa and
+fb chains swapped in the middle rows. It gives 1.04 to 1.07 B at the onset
+of the boost, 0.93 to 0.95 B at 30 and 100 uA of output current and 0.75 to
+0.87 B during a full-swing edge, where the single finger gave 0.89 to 0.93,
+0.93 to 0.95 and 0.71 to 0.83 B (short operating-point decks on the
+schematic at tt, ss_cold and ff_hot, not kept). On the schematic at tt the
+offset now moves with a sigma of 1.56 and 1.27 mV between rest and 100 uA,
+3.2 mV at most, and by at most 1.9 mV at 30 uA. What is left is the folded
+stage's own offset divided by the boosted input transconductance, which any
+tail boost changes. ``signoff run signoff/nipslew.toml`` on the redrawn strip (DRC and LVS
+pass, 102 devices) then met every row. The sample rows read 1.76 us rising
+and 3.78 us falling at worst (ss_hot), every one of the 150 samples of each
+edge within 5.0 us, and ``settle_tail`` read 0.049% (ss_hot, large mode,
+small ladder). The nominal settling is slower than before: at ss_hot the
+large-panel rise takes 1.48 us and the fall 1.75 us (1.38 and 1.61 us), the
+small-panel rise 1.27 us and the fall 1.36 us (1.15 and 1.25 us). The strip
+grew to 31.00 x 232.84 um (7,218 um2).
+
+Two figures moved for another reason. The offset sigma at 0.3 V reads
+2.95 mV at worst (2.22 mV before), and the boost's remainder at rest
+(``signoff/boost.toml``, schematic) 0.12 uA (0.0053 uA before). The added
+devices change which random number each device draws, so the 30 samples
+are other samples. With 100 samples at tt and seeds 1 and 2 on the
+schematic the offset sigma at 0.3 V reads 2.98 and 2.49 mV for the old
+circuit and 2.82 and 2.66 mV for the new one, and the remainder at rest at
+ff_cold in large mode, 30 samples with seeds 1 to 3, reads 0.13, 0.059 and
+0.12 uA for the old circuit and 0.10, 1e-7 and 0.051 uA for the new one
+(``signoff sim`` with ``--seed``).
+
+``make crossings`` on the repaired strip (``signoff run
+crossings/crossings.toml``) ends SIGNOFF FAIL with one row missed, as
+before: ``settle_tail`` reads 0.067% at ss, 85 C with iref at 0.9 uA, in
+large mode with the small ladder (0.058% before the repair). Every other
+row is met in every case:
+
+==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
+case                large  large  small  small  line  tail   PM    gain  pwr   iq
+                    rise   fall   rise   fall   end                      up
+==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
+tt                  1.30   1.56   1.11   1.26   0.35  0.028  68.2  89.0  0.04  13.6
+ss_rclow_cold       1.13   1.48   0.98   1.13   0.39  0.022  62.5  94.9  0.02
+ss_rclow_hot        1.30   1.50   1.09   1.28   0.69  0.046  59.3  81.9  0.09
+ff_rchigh_cold      1.13   1.65   0.98   1.17   0.22  0.016  78.0  92.4  0.03
+ff_rchigh_hot       1.43   1.74   1.31   1.45   0.66  0.042  73.8  76.7  0.13
+ff_hot_4v5          1.23   1.39   1.11   1.29   0.83  0.042  59.8  77.5  0.14
+tt_iref_low         1.36   1.67   1.19   1.34   0.40  0.028  67.3  89.8  0.04  12.3
+tt_iref_high        1.25   1.48   1.05   1.19   0.44  0.028  69.1  88.2  0.05  14.9
+ss_hot_iref_low     1.55   1.87   1.33   1.23   0.57  0.067  70.0  84.0  0.08
+ff_cold_iref_high   1.03   1.32   0.88   1.07   0.28  0.015  66.8  91.8  0.03
+tt_small_open       1.30   1.56                 0.35  0.028  68.2  92.6  0.03  13.6
+==================  =====  =====  =====  =====  ====  =====  ====  ====  ====  ====
+
+Model agreement with the new copies
+-----------------------------------
+The copies' 32 fingers put about 0.6 pF more on the boost's mirror node, so
+the boost now follows a driver gate about 60 ns late. With the model's
+parameters regenerated and nothing else changed, ``model_agreement`` read
+21.4% at tt: the model's large-panel rise took 1.03 us, the transistors'
+1.30 us. The model now gives each side of the boost a first-order lag, read
+from the boost cell with one driver gate stepped across the boost sweep's
+1.2 V in 10 ns (``model/decks/boost_step.sp``), the drive that a full-swing
+edge gives: 57 and 58 ns at tt in large mode, 49 to 73 ns over the corners
+and modes. A step to half the boost's limit reads about 100 ns, with which
+the model's large-panel fall would be 19% slower than the transistors' at
+tt. With the lag ``model_agreement`` reads 12.1% at tt (model 1.18 and
+1.75 us, transistors 1.30 and 1.56 us), and 17.8 to 22.5% at the other
+corners, which the row does not judge (23 to 27% before).

@@ -250,8 +250,8 @@ schematics with estimated wire loads, at the five locked corners.
      - The drawn buffer is 255 um wide and cannot be placed at a channel
        pitch.
      - serious
-     - The buffer redrawn as one strip, 31.00 x 209.31 um (6,489 um2, 30%
-       over the 5,000 um2 target), and the slice drawn in 31 um column
+     - The buffer redrawn as one strip, now 31.00 x 232.84 um (7,218 um2,
+       44% over the 5,000 um2 target), and the slice drawn in 31 um column
        strips (design notes, column strips).
      - ``signoff/layout.toml`` (DRC, LVS and a row on the strip alone, and
        the layout fault ``swapped_miller_plates``); every row of
@@ -267,9 +267,9 @@ schematics with estimated wire loads, at the five locked corners.
        tail after a rising edge, attempt 8): the pMOS driver, its sense
        finger and the class-AB replica at L = 0.8 um with 20 driver fingers,
        the n pair at 200 um2 a side, the bottom mirror at 3/8 um and a
-       two-finger pMOS limiter, drawn alike. Extracted on the buffer strip:
-       settle_tail 0.045% at worst (ss_hot, small mode, large ladder), the
-       partial rise from 2.0 V at ss_hot 1.17 us.
+       two-finger pMOS limiter, drawn alike. Extracted on the buffer strip
+       with the copies of M1: settle_tail 0.049% at worst (ss_hot, large
+       mode, small ladder), the partial rise from 2.0 V at ss_hot 1.31 us.
      - Project rows ``settle_tail``, ``settle_large_partial_rise`` and
        ``settle_large_rise`` on the extracted buffer; the slice's code-128
        lines in ``slice_settle``.
@@ -282,7 +282,7 @@ schematics with estimated wire loads, at the five locked corners.
        fits as zero in 18 of 20 fits, since the transistors' boost is
        concave and one clamp fits it best without one; a model of that
        shape waits for the slice model.
-     - ``model_agreement`` (14.7% at tt) and ``model_param_change`` in
+     - ``model_agreement`` (12.1% at tt) and ``model_param_change`` in
        ``signoff/nipslew.toml``; pending row ``slice_model``.
    * - S1
      - With the column gate outside the loop, the ladder current across it
@@ -329,3 +329,22 @@ schematics with estimated wire loads, at the five locked corners.
        were drawn, by ``decoder_p_map`` on the decoder strip alone; CI time
        in the design notes, which the extracted slice has pushed past 30
        minutes (open).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Mismatched boost copies into fa and fb moved the offset while the
+       ladder's tail held B on; 17 of 300 large-panel samples missed 5.0 us.
+     - serious
+     - Copies of sixteen 4.5/2 um fingers each.
+     - Rows ``settle_large_rise_samples`` and ``settle_large_fall_samples``.

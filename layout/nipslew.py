@@ -343,17 +343,27 @@ def draw_upper(cell, route, y, deep):
     limit = mos(cell, x0, y, "p", 1, 1, ["vdd", "psrc", "vdd"], ["vlimp"] * 2, below=("vlimp",), reach=0.3)
     mirror = []
     x = limit.box.right
-    for nets in (["tp", "vdd", "fa"], ["rd", "vdd", "fb"], ["nx", "vdd"]):
+    for nets in (["tp", "vdd", "rd"], ["nx", "vdd"]):
         mirror.append(mos(cell, x, y, "p", 4, 2, nets, ["rd"] * (len(nets) - 1)))
         x = mirror[-1].box.right
     # the diode's drain is the part's end strip, so it meets its gate bar from the side
-    diode(cell, mirror[1], "rd")
-    levels(route, [limit] + mirror, ["tp", "psrc", "vdd", "fa", "fb", "nx"],
-           strips(mirror[0], "tp")[0].bottom + 0.05)
+    diode(cell, mirror[0], "rd")
+    levels(route, [limit] + mirror, ["tp", "psrc", "vdd", "nx"], strips(mirror[0], "tp")[0].bottom + 0.05)
     bar_strap(route, mirror, "rd")
     bar_strap(route, [limit], "vlimp")
 
-    t1 = floor(cell, route, x0, mirror[0].box.top, 23.5, "n", "vdd")
+    # boost copies into the top folding nodes: each row holds one series chain of four fingers from
+    # vdd to fa and one to fb, the sides swapped in the middle rows
+    y = floor(cell, route, x0, mirror[0].box.top, 23.5, "n", "vdd").box.top
+    for row, (left, right) in enumerate((("fa", "fb"), ("fb", "fa"), ("fb", "fa"), ("fa", "fb"))):
+        links = lambda net: [f"{net}{row}s{k}" for k in range(3)]
+        nets = [left] + links(left) + ["vdd"] + links(right)[::-1] + [right]
+        copies = mos(cell, x0, y, "p", 4.5, 2, nets, ["rd"] * 8, below=("rd",) if row % 2 else ())
+        levels(route, [copies], [left, "vdd", right], strips(copies, "vdd")[0].bottom + 0.7)
+        bar_strap(route, [copies], "rd")
+        y = copies.box.top
+
+    t1 = floor(cell, route, x0, y, 23.5, "n", "vdd")
     inv = mos(cell, x0, t1.box.top, "p", 1, 0.5, ["vdd", "smallb"], ["small"], below=("small",), reach=1.0)
     sub1 = mos(cell, inv.box.right, t1.box.top, "p", 1, 20, ["vdd", "rd"], ["vsubp"], reach=1.0)
     stub(cell, sub1, "vdd", t1.pins["vdd"][0])

@@ -35,6 +35,10 @@ SLOPE_WINDOW = 0.015
 OFFSET_SAMPLES = 8
 DRAW_SEED = 1
 LEAST_BOOST = 0.2e-6
+# boost_step.sp moves a driver gate by BOOST_GATE_STEP (V) at STEP_START in STEP_RAMP
+BOOST_GATE_STEP = 1.2
+STEP_START = 100e-9
+STEP_RAMP = 10e-9
 LARGEST_MARGIN = 89.0
 SIMULATORS = ("verilator", "icarus")
 FIGURES = ("large_rise_us", "large_fall_us", "small_rise_us", "small_fall_us", "slew_rise_vus",
@@ -192,6 +196,28 @@ def boost_at(current, fit):
             + np.clip(-sink_gain * current - sink_sub, 0, sink_limit))
 
 
+def boost_lag(path):
+    """Time constant of the boost after a gate step: from the middle of the ramp to 1 - 1/e of the final boost."""
+    data = table(path, ["time", "i(vtp)"])
+    time, boost = data["time"], data["i(vtp)"]
+    late = time >= time[-1] - 0.1 * (time[-1] - STEP_START)
+    final = float(np.mean(boost[late]))
+    if final < LEAST_BOOST:
+        raise BenchError(f"{path.name}: the step holds no boost")
+    if np.ptp(boost[late]) > 0.005 * final:
+        raise BenchError(f"{path.name}: the boost has not settled by the end of the step")
+    level = (1 - math.exp(-1)) * final
+    if np.interp(STEP_START, time, boost) >= level:
+        raise BenchError(f"{path.name}: the boost leads its gate step")
+    index = int(np.flatnonzero((time > STEP_START) & (boost >= level))[0])
+    fraction = (level - boost[index - 1]) / (boost[index] - boost[index - 1])
+    crossing = time[index - 1] + fraction * (time[index] - time[index - 1])
+    lag = float(crossing - STEP_START - STEP_RAMP / 2)
+    if lag <= 0:
+        raise BenchError(f"{path.name}: the boost leads its gate step")
+    return lag
+
+
 def slew_grid(vdd):
     reach = vdd - 0.25
     limit = np.arcsinh(reach / SLEW_SCALE)
@@ -331,6 +357,7 @@ def derive(folder, vdd, samples, draws):
         result[f"boost_{side}_gain"] = gain
         result[f"boost_{side}_sub"] = sub
         result[f"boost_{side}_limit"] = limit
+        result[f"boost_{side}_lag"] = boost_lag(folder / f"boost_step_{side}.dat")
 
     # slew tables
     reach, rows, slopes, points = slew_tables(folder, vdd, fit)
@@ -378,10 +405,9 @@ def derive(folder, vdd, samples, draws):
 
 ORDER = ("vdd", "miller", "leak", "second_pole", "quiescent", "class_ab_voltage", "peak_source", "peak_sink",
          "boost_source_gain", "boost_source_sub", "boost_source_limit", "boost_sink_gain", "boost_sink_sub",
-         "boost_sink_limit", "tail_n_capacitance", "tail_p_capacitance", "steer_width", "offset_nominal",
-         "offset_sigma", "offset_draw", "slew_scale", "slew_reach", "rest_slew", "source_slew", "sink_slew",
-         "tail_n", "tail_p",
-         "charge_current", "charge")
+         "boost_sink_limit", "boost_source_lag", "boost_sink_lag", "tail_n_capacitance", "tail_p_capacitance",
+         "steer_width", "offset_nominal", "offset_sigma", "offset_draw", "slew_scale", "slew_reach", "rest_slew",
+         "source_slew", "sink_slew", "tail_n", "tail_p", "charge_current", "charge")
 
 
 def parameter_text(modes, origin):
@@ -513,8 +539,11 @@ def main():
             spice("held.sp", work, {**common, "DRIVE": DRIVE}, ["peak_sink.dat"])
             spice("loop.sp", work, common, ["loop_dc_top.dat"])
             rest = table(work / "rest_l5.dat", ["v(xbuffer.pu)", "v(xbuffer.pd)"])
-            spice("boost.sp", work, {**common, "REST_PU": f"{rest['v(xbuffer.pu)'][0]:.6f}",
-                                     "REST_PD": f"{rest['v(xbuffer.pd)'][0]:.6f}"}, ["boost_sink.dat"])
+            gates = {"REST_PU": f"{rest['v(xbuffer.pu)'][0]:.6f}", "REST_PD": f"{rest['v(xbuffer.pd)'][0]:.6f}"}
+            spice("boost.sp", work, {**common, **gates}, ["boost_sink.dat"])
+            for side, steps in (("source", (-BOOST_GATE_STEP, 0)), ("sink", (0, BOOST_GATE_STEP))):
+                spice("boost_step.sp", work, {**common, **gates, "PU_STEP": steps[0], "PD_STEP": steps[1],
+                                              "SIDE": side}, [f"boost_step_{side}.dat"])
             samples = []
             for seed in range(1, OFFSET_SAMPLES + 1):
                 sample = work / f"sample_{seed}"
@@ -535,7 +564,7 @@ def main():
         work = folder / "settle"
         spice("settle.sp", work, {"HEADER": setting["SIGNOFF_HEADER"], "NETLIST": setting["SIGNOFF_NETLIST"],
                                   "ROOT": ROOT, "SMALL_MODE": 0, "SMALL_LOAD": 0}, ["settle.dat"])
-        options = types.SimpleNamespace(first_edge=6e-6, line=7.4e-6, rest=0.0, tail_after=2.5e-6)
+        options = types.SimpleNamespace(first_edge=6e-6, line=7.4e-6, rest=0.0, tail_after=2.5e-6, own_level=False)
         transistor = dict(settle.measure(options, str(work)))
 
         # parameters against the committed ones

@@ -32,6 +32,7 @@ module nipslew #(
   real peak_sink;
   real boost_source_gain, boost_source_sub, boost_source_limit;
   real boost_sink_gain, boost_sink_sub, boost_sink_limit;
+  real boost_source_lag, boost_sink_lag;
   real tail_n_capacitance, tail_p_capacitance;
   real steer_width;
   real offset_nominal[LEVELS];
@@ -187,9 +188,11 @@ module nipslew #(
     i_out = 2.0 * quiescent * $sinh(drive / class_ab_voltage);
     out = out + STEP * (i_out - ladder_current) / miller;
 
-    // boost from either driver's current
-    boost_source = clamp(boost_source_gain * i_out - boost_source_sub, 0.0, boost_source_limit);
-    boost_sink = clamp(-boost_sink_gain * i_out - boost_sink_sub, 0.0, boost_sink_limit);
+    // boost from either driver's current, behind the lag of its mirror node
+    boost_source += (clamp(boost_source_gain * i_out - boost_source_sub, 0.0, boost_source_limit)
+                     - boost_source) * STEP / (boost_source_lag + STEP);
+    boost_sink += (clamp(-boost_sink_gain * i_out - boost_sink_sub, 0.0, boost_sink_limit)
+                   - boost_sink) * STEP / (boost_sink_lag + STEP);
     boost = boost_source + boost_sink;
 
     // panel ladder

@@ -64,6 +64,12 @@ def settle_run(folder, order="fall", taus=(0.3e-6, 0.5e-6), residuals=(0.0, 0.0)
             "--tail-after", repr(tail_after)]
 
 
+def settle_statics(folder, points, names=("settle_bottom.dat", "settle_top.dat")):
+    # the settle deck's operating points: (input, output) at each input level
+    for name, (level, output) in zip(names, points):
+        write(folder / name, ["dac", "v(dac)", "v(out)"], [level], [level], [output])
+
+
 def loop_gain(frequency, gain, first_pole, second_pole):
     return gain / ((1 + 1j * frequency / first_pole) * (1 + 1j * frequency / second_pole))
 

@@ -94,6 +94,48 @@ def test_boost_of_either_driver():
     assert bench.boost_at(0.0, fit) == 0
 
 
+def boost_step_file(path, final, dead, tau, end=2.1e-6):
+    # a gate step's boost: nothing until a dead time after the middle of the ramp, then a first-order rise
+    time = np.linspace(0, end, 4201)
+    start = bench.STEP_START + bench.STEP_RAMP / 2 + dead
+    boost = np.where(time > start, final * (1 - np.exp(-(time - start) / tau)), 0.0)
+    with open(path, "w") as handle:
+        handle.write(" time i(vtp)\n")
+        for instant, flow in zip(time, boost):
+            handle.write(f" {instant:.9e} {flow:.9e}\n")
+    return path
+
+
+@pytest.mark.parametrize("dead, tau", [(0.0, 40e-9), (0.0, 120e-9), (50e-9, 30e-9), (30e-9, 90e-9)])
+def test_boost_lag_from_a_step(tmp_path, dead, tau):
+    path = boost_step_file(tmp_path / "boost_step_source.dat", 10e-6, dead, tau)
+    assert bench.boost_lag(path) == pytest.approx(dead + tau, rel=0.02)
+
+
+def test_boost_lag_still_rising_fails(tmp_path):
+    path = boost_step_file(tmp_path / "boost_step_sink.dat", 10e-6, 0.0, 600e-9)
+    with pytest.raises(bench.BenchError, match="not settled"):
+        bench.boost_lag(path)
+
+
+def test_boost_lag_without_boost_fails(tmp_path):
+    path = boost_step_file(tmp_path / "boost_step_sink.dat", 0.0, 0.0, 50e-9)
+    with pytest.raises(bench.BenchError, match="holds no boost"):
+        bench.boost_lag(path)
+
+
+@pytest.mark.parametrize("dead", [-bench.STEP_START, -4e-9])
+def test_boost_lag_ahead_of_the_step_fails(tmp_path, dead):
+    path = boost_step_file(tmp_path / "boost_step_source.dat", 10e-6, dead, 1e-9)
+    with pytest.raises(bench.BenchError, match="leads its gate step"):
+        bench.boost_lag(path)
+
+
+def test_boost_lag_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.boost_lag(tmp_path / "boost_step_source.dat")
+
+
 def test_stage_fit_recovers_class_ab_law(tmp_path):
     shift = np.linspace(-0.6, 0.6, 25)
     current = 2 * 10e-6 * np.sinh(-shift / 0.08)
@@ -264,7 +306,7 @@ def reference_edge(before, final, ringing):
     output = np.where(scale < 1e-6 + 0.05e-9, before, final + (before - final) * shape)
     table = Table("edge", ["time", "v(dac)", "v(out)", "i(vdd)"],
                   np.column_stack([scale, np.full_like(scale, final), output, np.zeros_like(scale)]))
-    _, settle, slew, _ = edge(table, 1e-6, 4e-6, before, final, 2.5e-6)
+    _, settle, slew, _, _ = edge(table, 1e-6, 4e-6, before, final, 2.5e-6)
     return settle * 1e6, slew * 1e-6
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from synthetic import DELAY, HIGH, LOW, settle_run
+from synthetic import DELAY, HIGH, LOW, settle_run, settle_statics
 from conftest import assert_failed
 
 STEP = HIGH - LOW
@@ -141,3 +141,81 @@ def test_run_starting_late_fails(tmp_path, bench):
     result = bench("settle", tmp_path, *options)
     assert result.status != 0
     assert result.out == ""
+
+
+def own_level_run(folder, order, taus, residuals):
+    # each edge ends its residual away from the input, and the operating points say so
+    options = settle_run(folder, order=order, taus=taus, residuals=residuals)
+    first, second = (HIGH, LOW) if order == "rise" else (LOW, HIGH)
+    settle_statics(folder, [(first, first + residuals[0]), (second, second + residuals[1])])
+    return options + ["--own-level"]
+
+
+@pytest.mark.parametrize("order", ["fall", "rise"])
+def test_own_level_leaves_out_the_static_offset(tmp_path, bench, order):
+    # each edge stops 3.5 mV short of its input, which leaves 1.1 mV of the
+    # 4.6 mV band against the input and the whole band against its own level
+    taus = (0.2e-6, 0.6e-6)
+    short = 3.5e-3
+    residuals = (short, -short) if order == "fall" else (-short, short)
+    options = own_level_run(tmp_path, order, taus, residuals)
+    result = bench("settle", tmp_path, *options)
+    assert result.status == 0, result.err
+    rise, fall = (taus[1], taus[0]) if order == "fall" else taus
+    band = 1e-3 * STEP
+    against_input = lambda tau: (DELAY + tau * math.log(STEP / (band - short))) * 1e6
+    assert result.figures["rise_own_us"] == pytest.approx(settling_us(rise), rel=0.005)
+    assert result.figures["fall_own_us"] == pytest.approx(settling_us(fall), rel=0.005)
+    assert result.figures["rise_us"] == pytest.approx(against_input(rise), rel=0.005)
+    assert result.figures["fall_us"] == pytest.approx(against_input(fall), rel=0.005)
+
+
+@pytest.mark.parametrize("order", ["fall", "rise"])
+def test_own_level_reads_operating_points_by_level(tmp_path, bench, order):
+    # the same points in the other files give the same figures
+    options = own_level_run(tmp_path, order, (0.2e-6, 0.6e-6), (2e-3, -1e-3))
+    before = bench("settle", tmp_path, *options).figures
+    bottom, top = (tmp_path / name for name in ("settle_bottom.dat", "settle_top.dat"))
+    text = bottom.read_text()
+    bottom.write_text(top.read_text())
+    top.write_text(text)
+    after = bench("settle", tmp_path, *options).figures
+    assert after == before
+
+
+def test_own_level_on_a_slow_drift_fails_the_edge(tmp_path, bench):
+    # an output that keeps the offset is settled at once against its own level
+    options = own_level_run(tmp_path, "fall", (0.2e-6, 0.2e-6), (6e-3, 6e-3))
+    result = bench("settle", tmp_path, *options)
+    assert result.status == 0, result.err
+    assert result.figures["rise_own_us"] < 2.0
+    assert result.figures["rise_us"] == pytest.approx(10.0)
+
+
+def test_without_own_level_needs_no_operating_points(tmp_path, bench):
+    options = settle_run(tmp_path)
+    result = bench("settle", tmp_path, *options)
+    assert result.status == 0, result.err
+    assert "rise_own_us" not in result.figures
+
+
+def test_own_level_without_operating_points_fails(tmp_path, bench):
+    options = settle_run(tmp_path) + ["--own-level"]
+    result = bench("settle", tmp_path, *options)
+    assert_failed(result, "settle_bottom.dat")
+
+
+def test_operating_point_at_another_level_fails(tmp_path, bench):
+    options = settle_run(tmp_path) + ["--own-level"]
+    settle_statics(tmp_path, [(LOW, LOW), (2.5, 2.5)])
+    result = bench("settle", tmp_path, *options)
+    assert_failed(result, "no operating point at the input level")
+
+
+def test_operating_point_file_with_two_rows_fails(tmp_path, bench):
+    options = settle_run(tmp_path) + ["--own-level"]
+    settle_statics(tmp_path, [(LOW, LOW), (HIGH, HIGH)])
+    path = tmp_path / "settle_top.dat"
+    path.write_text(path.read_text() + path.read_text().splitlines()[1] + "\n")
+    result = bench("settle", tmp_path, *options)
+    assert_failed(result, "expected one operating point")

@@ -47,39 +47,41 @@ load combinations each row names. The extracted column is the sign-off
 basis: `signoff run signoff/nipslew.toml` on the drawn buffer strip,
 extracted by Magic with its wiring capacitance (`parasitics = "c"`). The schematic
 column comes from `make schematic`, the same benches on the schematic with
-estimated wire loads (`ip/nipslew_wires.spice`), same circuit; its offset
-rows come from `signoff sim` of the offset bench on the same configuration,
-30 samples at each corner, because in that run 52 of 300 offset runs lost
-their measurement to a Python environment being rebuilt beside it. The extracted
-run of the buffer ends SIGNOFF PASS.
+estimated wire loads (`ip/nipslew_wires.spice`), same circuit. That run ends
+SIGNOFF FAIL on the model's rows alone, which compare the schematic's
+derived parameters and settling with the committed files of the extracted
+strip, so the column leaves them out. The extracted run of the buffer ends
+SIGNOFF PASS.
 
 | Row | Limit | Schematic | Where | Extracted | Where |
 |---|---|---|---|---|---|
-| 99.9% settling, large panel, rising | 5.0 us | 1.24 us | ss_hot | 1.38 us | ss_hot |
-| 99.9% settling, large panel, falling | 5.0 us | 1.44 us | ss_hot | 1.61 us | ss_hot |
-| 99.9% settling, small panel, rising | 2.0 us | 1.00 us | ss_hot | 1.15 us | ss_hot |
-| 99.9% settling, small panel, falling | 2.0 us | 1.29 us | ss_cold | 1.25 us | ff_hot |
+| 99.9% settling, large panel, rising | 5.0 us | 1.34 us | ss_hot | 1.48 us | ss_hot |
+| 99.9% settling, large panel, falling | 5.0 us | 1.57 us | ss_hot | 1.75 us | ss_hot |
+| 99.9% settling, small panel, rising | 2.0 us | 1.12 us | ss_hot | 1.27 us | ss_hot |
+| 99.9% settling, small panel, falling | 2.0 us | 1.29 us | ss_cold | 1.36 us | ss_hot |
 | quiescent current, large panel | 16 uA | 13.6 uA | tt | 13.6 uA | tt |
 | quiescent current, small panel | 40 uA | 33.3 uA | tt | 33.3 uA | tt |
-| offset sigma at 0.3 V, 30 samples | 3.0 mV | 2.62 mV | ff_hot | 2.22 mV | ff_hot |
-| offset sigma at vdd/2, 30 samples | 3.0 mV | 1.17 mV | ff_hot | 1.22 mV | ff_hot |
-| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 1.72 mV | ff_hot | 1.75 mV | ss_hot |
-| unity-gain phase margin, five common modes | 45 deg | 55.8 deg | ff_hot, large mode, small ladder | 62.2 deg | ff_hot, large mode, small ladder |
+| offset sigma at 0.3 V, 30 samples | 3.0 mV | 2.93 mV | ff_hot | 2.95 mV | ff_hot |
+| offset sigma at vdd/2, 30 samples | 3.0 mV | 1.41 mV | ff_hot | 1.38 mV | ss_hot |
+| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 1.89 mV | ff_hot | 1.94 mV | ss_hot |
+| unity-gain phase margin, five common modes | 45 deg | 55.7 deg | ff_hot, large mode, small ladder | 62.4 deg | ff_hot, large mode, small ladder |
 | open-loop DC gain, five common modes | 72 dB | 76.2 dB | ff_hot, small mode | 76.7 dB | ff_hot, small mode |
-| rest current change across edges | 10% | 0.36% | ff_cold | 0.36% | ss_cold |
+| rest current change across edges | 10% | 0.38% | ff_cold | 0.39% | ss_cold |
 | output error 20 us after power-up | 10 mV | 0.14 mV | ff_hot, small mode | 0.13 mV | ff_hot, small mode |
-| line-end error, twelve-line pattern | 10 mV | 0.43 mV | tt | 0.51 mV | tt |
-| line-end error after full-swing edges | 10 mV | 0.61 mV | ff_hot, small mode | 0.70 mV | ff_hot, large mode |
-| model against transistors, large-panel settling | 15% | | | 14.7% | tt |
-| partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.19 us | ss_hot | 1.23 us | ss_cold |
-| partial rise from 2.0 V, large panel (project row) | 5.0 us | 0.98 us | ss_hot | 1.17 us | ss_hot |
-| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.72 us | ff_hot | 0.80 us | ff_hot |
-| partial rise from 2.0 V, small panel (project row) | 2.0 us | 0.82 us | ff_hot | 0.95 us | ss_hot |
-| tail after each edge (project row) | 0.05% | 0.038% | ss_hot, small mode, large ladder | 0.045% | ss_hot, small mode, large ladder |
+| line-end error, twelve-line pattern | 10 mV | 0.39 mV | tt | 0.43 mV | tt |
+| line-end error after full-swing edges | 10 mV | 0.61 mV | ff_hot, small mode | 0.62 mV | ff_hot, small mode |
+| model against transistors, large-panel settling | 15% | | | 12.1% | tt |
+| partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.36 us | ss_hot | 1.41 us | ss_cold |
+| partial rise from 2.0 V, large panel (project row) | 5.0 us | 1.01 us | ss_cold | 1.31 us | ss_hot |
+| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.84 us | ss_cold | 0.93 us | ss_cold |
+| partial rise from 2.0 V, small panel (project row) | 2.0 us | 0.97 us | ss_hot | 1.20 us | ss_hot |
+| settling over 30 mismatch samples, large panel, rising (project row) | 5.0 us | 3.42 us | ss_hot | 1.76 us | ss_hot |
+| settling over 30 mismatch samples, large panel, falling (project row) | 5.0 us | 2.80 us | ss_hot | 3.78 us | ss_hot |
+| tail after each edge (project row) | 0.05% | 0.041% | ss_hot, small mode, large ladder | 0.049% | ss_hot, large mode, small ladder |
 | negative dc gain points (project row) | 0 | 0 | | 0 | |
-| boost remainder at rest, 30 samples (project row) | 0.5 uA | 0.0053 uA | ff_cold, large mode | schematic row | |
-| model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 2.00 us | ss_cold, fall |
-| model's settling, small panel, rise and fall (project rows) | 2.0 us | | | 1.56 us | ss_hot, fall |
+| boost remainder at rest, 30 samples (project row) | 0.5 uA | 0.12 uA | ff_cold, large mode | schematic row | |
+| model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 2.11 us | ss_cold, fall |
+| model's settling, small panel, rise and fall (project rows) | 2.0 us | | | 1.66 us | ss_hot, fall |
 | model parameters against the committed files (project row) | 1% | | | 0% | every corner |
 | model, Verilator against Icarus (project row) | 1% | | | 0% | every corner |
 | supply rejection at 1 kHz (stretch project row) | 60 dB | | | 65.8 dB | ss_hot, large mode |
@@ -87,10 +89,14 @@ run of the buffer ends SIGNOFF PASS.
 The model rows come from the command bench `model`, which characterises the
 extracted buffer at each corner, runs `model/nipslew.sv` in Verilator and
 Icarus and compares it with the transistors. The stretch rows on the
-extracted buffer: large-panel settling within 3.5 us is met (1.38 and
-1.61 us); the 1.5 mV offset sigma is met at vdd/2 (1.22 mV) and missed at
-0.3 V (2.22 mV, ff_hot) and vdd-0.3 V (1.75 mV, ss_hot). The tail row has
-the least margin (design notes, output tail after a rising edge). The boost remainder probes devices by
+extracted buffer: large-panel settling within 3.5 us is met (1.48 and
+1.75 us); the 1.5 mV offset sigma is met at vdd/2 (1.38 mV) and missed at
+0.3 V (2.95 mV, ff_hot) and vdd-0.3 V (1.94 mV, ss_hot). Every one of the
+30 mismatch samples at every corner settles within 5.0 us in large mode
+with the large ladder, each against its own static output, so that its
+offset counts only in the offset rows (design notes, settling over
+mismatch). The tail row has the least margin (design notes, output tail
+after a rising edge). The boost remainder probes devices by
 name and runs on the schematic alone (`signoff/boost.toml`). What is not
 built or not met yet is listed in `signoff/pending`, which CI prints.
 `doc/design_notes.rst` keeps the failures met on the way, the attempts on
@@ -109,26 +115,28 @@ edge at the left), so that buffers abut side by side across a column array.
 From the supply rails at the bottom up: the drivers and their sense
 fingers, the bottom mirror in common centroid, the floating class-AB pair
 and the summing stage's floating source in isolated p-wells over deep
-n-wells, the cascodes, the upper vdd well, the bias nMOS and replicas, and
+n-wells, the cascodes, the upper vdd well (with the boost's copies into
+the top folding nodes as four rows of series chains), the bias nMOS and
+replicas, and
 both input pairs as two-row common-centroid quads under the two MIM Miller
 capacitors. Each net runs on one vertical met3 trunk. The 47 long fingers
 that no longer fit across the strip are turned on their side in four
 bands. `signoff run signoff/layout.toml` checks the cell alone: Magic and
-KLayout DRC, netgen LVS (72 devices, 7 ports), capacitance extraction, one settling
-row and a layout fault. The strip misses the 5,000 um2 target by 30%.
+KLayout DRC, netgen LVS (102 devices, 7 ports), capacitance extraction, one settling
+row and a layout fault. The strip misses the 5,000 um2 target by 44%.
 
 Every drawn cell, read from the GDS that `make gds` writes:
 
 | Cell | Script | Width | Height | Area | Checked in |
 |---|---|---|---|---|---|
-| nipslew (buffer strip) | `layout/nipslew.py` | 31.00 um | 209.31 um | 6,489 um2 | `signoff/layout.toml`, `signoff/nipslew.toml` |
+| nipslew (buffer strip) | `layout/nipslew.py` | 31.00 um | 232.84 um | 7,218 um2 | `signoff/layout.toml`, `signoff/nipslew.toml` |
 | decoder_p, decoder_n | `layout/decoder.py` | 31.00 um | 825.875 um | 25,602 um2 each | `signoff/decoder.toml` |
 | gamma_string | `layout/gamma_string.py` | 40.38 um | 784.40 um | 31,674 um2 | `signoff/slice_cells.toml` |
 | polarity_switch (two 31 um halves) | `layout/polarity_switch.py` | 62.00 um | 68.95 um | 4,275 um2 | `signoff/slice_cells.toml` |
-| nipslew_pair (the drawn slice) | `layout/nipslew_pair.py` | 160.76 um | 1140.13 um | 183,288 um2 | `signoff/slice_cells.toml` |
+| nipslew_pair (the drawn slice) | `layout/nipslew_pair.py` | 160.76 um | 1163.665 um | 187,071 um2 | `signoff/slice_cells.toml` |
 
 A column strip (decoder, buffer and half of the polarity switch) is 31 um
-wide and 1,140 um tall in the slice; the strings, drawn once a polarity,
+wide and 1,164 um tall in the slice; the strings, drawn once a polarity,
 sit beside the two strips with their supply spines.
 
 ## The two-column slice
@@ -217,20 +225,20 @@ the misses in `signoff/pending`.
 
 | Row | Limit | Schematic blocks | Where | Extracted | Where |
 |---|---|---|---|---|---|
-| 99.9% settling of both columns from the line start, large panel, plain and share mode | 5.0 us | 2.19 us | ff_cold, share mode | 2.00 us | ss_cold, share mode |
-| the same, small panel | 2.0 us | 1.01 us | ss_cold, share mode | 0.97 us | ss_hot, share mode |
-| phase margin through the column and sense gates, both ladders, both modes, and on the local gate with hiz high | 45 deg | 53.9 deg | ff_hot, large mode, small ladder | 62.1 deg | ff_hot, large mode, small ladder |
+| 99.9% settling of both columns from the line start, large panel, plain and share mode | 5.0 us | 2.19 us | ff_cold, share mode | 1.75 us | ss_cold, share mode |
+| the same, small panel | 2.0 us | 1.01 us | ss_cold, share mode | 1.10 us | ss_cold, share mode |
+| phase margin through the column and sense gates, both ladders, both modes, and on the local gate with hiz high | 45 deg | 53.9 deg | ff_hot, large mode, small ladder | 62.2 deg | ff_hot, large mode, small ladder |
 | INL of both strings | 0.5 LSB | 0.038 LSB | ff_cold | 0.110 LSB | ff_cold |
 | DNL of both strings | 0.25 LSB | 0.0012 LSB | ff_cold | 0.110 LSB | ff_cold |
-| pin minus selected tap, walked codes and codes 0 and 255 | 0.25 LSB | 0.014 LSB | ff_hot | 0.021 LSB | ss_hot |
-| buffer input within 0.1 LSB, 480 paths on one tap, large panel | 1.0 us | 1.16 us (missed) | ss_cold | 1.17 us (missed) | ss_cold |
-| the same, small panel | 0.3 us | 0.69 us (missed) | ss_cold | 0.73 us (missed) | ss_cold |
-| sigma of the pin error, positive path, codes 0, 128 and 255 (30 samples) | 3.0 mV | 1.48, 1.57, 1.90 mV | ss_hot, ss_cold, ss_hot | 1.49, 1.52, 1.80 mV | ff_hot, ss_hot, ss_hot |
-| the same, negative path | 3.0 mV | 1.63, 2.84, 3.05 mV (code 255 missed) | ff_hot, ss_cold, ff_hot | 1.24, 2.41, 2.53 mV | ss_hot, ss_cold, ff_hot |
-| mean of a column's two polarities against vdd/2, code 128 | 1 mV | 0.15 mV | ff_hot | 0.16 mV | ff_hot |
-| supply charge above rest, share over plain mode, white pattern, large panel | 72% | 71.7% | tt only | 71.8% | tt only |
+| pin minus selected tap, walked codes and codes 0 and 255 | 0.25 LSB | 0.014 LSB | ff_hot | 0.014 LSB | ff_hot |
+| buffer input within 0.1 LSB, 480 paths on one tap, large panel | 1.0 us | 1.16 us (missed) | ss_cold | 1.45 us (missed) | ss_cold |
+| the same, small panel | 0.3 us | 0.69 us (missed) | ss_cold | 0.88 us (missed) | ss_cold |
+| sigma of the pin error, positive path, codes 0, 128 and 255 (30 samples) | 3.0 mV | 1.48, 1.57, 1.90 mV | ss_hot, ss_cold, ss_hot | 1.31, 1.39, 1.70 mV | ss_hot, ss_cold, ss_hot |
+| the same, negative path | 3.0 mV | 1.63, 2.84, 3.05 mV (code 255 missed) | ff_hot, ss_cold, ff_hot | 1.21, 2.37, 2.58 mV | ff_hot, ss_cold, ff_hot |
+| mean of a column's two polarities against vdd/2, code 128 | 1 mV | 0.15 mV | ff_hot | 0.17 mV | ff_hot |
+| supply charge above rest, share over plain mode, white pattern, large panel | 72% | 71.7% | tt only | 71.7% | tt only |
 | the same, small panel | 55% | 54.7% | tt only | 55.4% (missed) | tt only |
-| line-end error, twelve lines of random codes, share mode, large panel | 0.5 LSB | 0.085 LSB | tt only | 0.069 LSB | tt only |
+| line-end error, twelve lines of random codes, share mode, large panel | 0.5 LSB | 0.085 LSB | tt only | 0.073 LSB | tt only |
 
 The drawn cells alone, each in its own configuration of kind analog with
 DRC, LVS and extraction (`signoff run signoff/decoder.toml` and `signoff
@@ -243,7 +251,7 @@ SIGNOFF PASS):
 | the same, negative tree | decoder_n | 40 ns | 7.2 ns | ss_hot |
 | INL of both strings alone, extracted with their wires' resistance | gamma_string | 0.5 LSB | 0.110 LSB | ff_cold |
 | on-resistance of the worst column gate, mid-range of its side | polarity_switch | 150 Ohm | 117 Ohm | ss_hot |
-| pin minus reference at code 128 of both sides, both polarities | nipslew_pair | 0.25 LSB | 0.021 LSB | ss_cold |
+| pin minus reference at code 128 of both sides, both polarities | nipslew_pair | 0.25 LSB | 0.018 LSB | ff_hot |
 | walked codes at which a decoder's output is more than 0.5 LSB from its tap | decoder_p, decoder_n | 0 codes | 0 codes | every corner |
 
 ![drawn slice](doc/nipslew_pair_layout.png)
