@@ -1490,3 +1490,17 @@ the model's large-panel fall would be 19% slower than the transistors' at
 tt. With the lag ``model_agreement`` reads 12.1% at tt (model 1.18 and
 1.75 us, transistors 1.30 and 1.56 us), and 17.8 to 22.5% at the other
 corners, which the row does not judge (23 to 27% before).
+
+CI time with the matched copies
+-------------------------------
+With the copies of the section on settling over mismatch, the sample rows
+and the model's boost steps, ``.ci/run`` on a clean clone with an empty
+HOME, eight cores, took 3,082 s: pytest 380 passed, then ``signoff run`` of
+``signoff/slice_cells.toml`` 969 s, ``signoff/decoder.toml`` 637 s,
+``signoff/nipslew.toml`` 1,742 s (its rows 1,090 s and its two faults
+651 s), ``signoff/layout.toml`` 36 s and ``signoff/boost.toml`` 183 s (all
+SIGNOFF PASS), and ``signoff/slice.toml`` 2,978 s (SIGNOFF OPEN with its
+three pending rows). The buffer's configuration now runs 150 more settle
+samples, and the model bench two transient steps a mode at each corner, in
+the main run and under the limiter fault. CI stays over the 30 minutes it
+aims at; this is open.
