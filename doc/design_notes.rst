@@ -1439,7 +1439,14 @@ edge within 5.0 us, and ``settle_tail`` read 0.049% (ss_hot, large mode,
 small ladder). The nominal settling is slower than before: at ss_hot the
 large-panel rise takes 1.48 us and the fall 1.75 us (1.38 and 1.61 us), the
 small-panel rise 1.27 us and the fall 1.36 us (1.15 and 1.25 us). The strip
-grew to 31.00 x 232.84 um (7,218 um2).
+grew to 31.00 x 232.84 um (7,218 um2). On the slice (``signoff run
+signoff/slice.toml``) the settling rows read 1.75 us large and 1.10 us
+small at worst (2.00 and 0.97 us before). The crowd rows, listed misses
+that judge the buffer's own input current while it settles (design review,
+X1), moved with the slower boost: the large panel's now misses at every
+corner, 1.005 to 1.45 us against 1.0 us, where it missed at ss_cold and
+ss_hot alone (1.17 us at worst), and the small panel's reads 0.63 to
+0.88 us (0.54 to 0.73 us before).
 
 Two figures moved for another reason. The offset sigma at 0.3 V reads
 2.95 mV at worst (2.22 mV before), and the boost's remainder at rest
