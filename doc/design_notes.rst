@@ -1490,7 +1490,7 @@ parameters regenerated and nothing else changed, ``model_agreement`` read
 21.4% at tt: the model's large-panel rise took 1.03 us, the transistors'
 1.30 us. The model now gives each side of the boost a first-order lag, read
 from the boost cell with one driver gate stepped across the boost sweep's
-1.2 V in 10 ns (``model/decks/boost_step.sp``), the drive that a full-swing
+1.2 V in 10 ns (``model/decks/boost.sp``), the drive that a full-swing
 edge gives: 57 and 58 ns at tt in large mode, 49 to 73 ns over the corners
 and modes. A step to half the boost's limit reads about 100 ns, with which
 the model's large-panel fall would be 19% slower than the transistors' at

@@ -35,8 +35,7 @@ SLOPE_WINDOW = 0.015
 OFFSET_SAMPLES = 8
 DRAW_SEED = 1
 LEAST_BOOST = 0.2e-6
-# boost_step.sp moves a driver gate by BOOST_GATE_STEP (V) at STEP_START in STEP_RAMP
-BOOST_GATE_STEP = 1.2
+# boost.sp steps a driver gate at STEP_START in STEP_RAMP
 STEP_START = 100e-9
 STEP_RAMP = 10e-9
 LARGEST_MARGIN = 89.0
@@ -539,11 +538,9 @@ def main():
             spice("held.sp", work, {**common, "DRIVE": DRIVE}, ["peak_sink.dat"])
             spice("loop.sp", work, common, ["loop_dc_top.dat"])
             rest = table(work / "rest_l5.dat", ["v(xbuffer.pu)", "v(xbuffer.pd)"])
-            gates = {"REST_PU": f"{rest['v(xbuffer.pu)'][0]:.6f}", "REST_PD": f"{rest['v(xbuffer.pd)'][0]:.6f}"}
-            spice("boost.sp", work, {**common, **gates}, ["boost_sink.dat"])
-            for side, steps in (("source", (-BOOST_GATE_STEP, 0)), ("sink", (0, BOOST_GATE_STEP))):
-                spice("boost_step.sp", work, {**common, **gates, "PU_STEP": steps[0], "PD_STEP": steps[1],
-                                              "SIDE": side}, [f"boost_step_{side}.dat"])
+            spice("boost.sp", work, {**common, "REST_PU": f"{rest['v(xbuffer.pu)'][0]:.6f}",
+                                     "REST_PD": f"{rest['v(xbuffer.pd)'][0]:.6f}"},
+                  ["boost_sink.dat", "boost_step_sink.dat"])
             samples = []
             for seed in range(1, OFFSET_SAMPLES + 1):
                 sample = work / f"sample_{seed}"

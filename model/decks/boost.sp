@@ -26,9 +26,11 @@ vfa fa 0 {vdd-0.4}
 vfb fb 0 {vdd-0.4}
 vfd fd 0 0.4
 
-* one driver gate moved from rest at a time, as the class-AB control does
-vpu pu 0 {rest_pu}
-vpd pd 0 {rest_pd}
+* one driver gate moved from rest at a time, as the class-AB control does:
+* swept, then stepped in 10 ns at 0.1 us across the sweep's 1.2 V, as a
+* full-swing edge drives it, so that the sense current is at its limiter
+vpu pu 0 pwl(0 {rest_pu} 100n {rest_pu})
+vpd pd 0 pwl(0 {rest_pd} 100n {rest_pd})
 
 .control
 set num_threads=1
@@ -41,6 +43,16 @@ wrdata boost_source.dat i(vout) i(vtp)
 setplot const
 dc vpd $&rest_pd $&sink_end 0.01
 wrdata boost_sink.dat i(vout) i(vtp)
+
+alter @vpu[pwl] = [ 0 $&rest_pu 100n $&rest_pu 110n $&source_end ]
+setplot const
+tran 1n 2.1u 0 2n
+wrdata boost_step_source.dat i(vtp)
+alter @vpu[pwl] = [ 0 $&rest_pu 100n $&rest_pu ]
+alter @vpd[pwl] = [ 0 $&rest_pd 100n $&rest_pd 110n $&sink_end ]
+setplot const
+tran 1n 2.1u 0 2n
+wrdata boost_step_sink.dat i(vtp)
 .endc
 
 .end

@@ -17,8 +17,8 @@ if (SMALL == 0) begin
   boost_sink_gain = 1.155048598e-02;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 1.212801028e-05;
-  boost_source_lag = 5.097033434e-08;
-  boost_sink_lag = 4.887350199e-08;
+  boost_source_lag = 5.097040023e-08;
+  boost_sink_lag = 4.887353157e-08;
   tail_n_capacitance = 8.647257037e-13;
   tail_p_capacitance = 6.228472945e-13;
   steer_width = 1.037725420e-01;
@@ -825,7 +825,7 @@ end else if (SMALL == 1) begin
   boost_sink_gain = 1.026196871e-02;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 1.139078527e-05;
-  boost_source_lag = 5.566364154e-08;
+  boost_source_lag = 5.566355925e-08;
   boost_sink_lag = 5.041201293e-08;
   tail_n_capacitance = 8.498836370e-13;
   tail_p_capacitance = 6.702308702e-13;

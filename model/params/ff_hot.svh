@@ -17,8 +17,8 @@ if (SMALL == 0) begin
   boost_sink_gain = 1.209988059e-02;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 1.161588537e-05;
-  boost_source_lag = 5.178318638e-08;
-  boost_sink_lag = 5.183662882e-08;
+  boost_source_lag = 5.178342085e-08;
+  boost_sink_lag = 5.183659754e-08;
   tail_n_capacitance = 7.985018092e-13;
   tail_p_capacitance = 6.219231650e-13;
   steer_width = 1.425432170e-01;
@@ -825,8 +825,8 @@ end else if (SMALL == 1) begin
   boost_sink_gain = 1.063773300e-02;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 1.106324232e-05;
-  boost_source_lag = 5.533865400e-08;
-  boost_sink_lag = 5.288511820e-08;
+  boost_source_lag = 5.533846027e-08;
+  boost_sink_lag = 5.288514916e-08;
   tail_n_capacitance = 8.673363101e-13;
   tail_p_capacitance = 6.782821036e-13;
   steer_width = 1.425432170e-01;

@@ -17,8 +17,8 @@ if (SMALL == 0) begin
   boost_sink_gain = 9.984111313e-03;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 9.385064634e-06;
-  boost_source_lag = 6.544019387e-08;
-  boost_sink_lag = 6.408770569e-08;
+  boost_source_lag = 6.543991583e-08;
+  boost_sink_lag = 6.408769727e-08;
   tail_n_capacitance = 8.865962778e-13;
   tail_p_capacitance = 6.173298710e-13;
   steer_width = 9.571545738e-02;
@@ -825,8 +825,8 @@ end else if (SMALL == 1) begin
   boost_sink_gain = 8.447851979e-03;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 8.701287538e-06;
-  boost_source_lag = 7.316765911e-08;
-  boost_sink_lag = 6.716368385e-08;
+  boost_source_lag = 7.316770810e-08;
+  boost_sink_lag = 6.716364995e-08;
   tail_n_capacitance = 9.077482953e-13;
   tail_p_capacitance = 6.722194225e-13;
   steer_width = 1.116643882e-01;

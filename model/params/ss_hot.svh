@@ -17,8 +17,8 @@ if (SMALL == 0) begin
   boost_sink_gain = 1.070850667e-02;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 9.530570933e-06;
-  boost_source_lag = 6.369937587e-08;
-  boost_sink_lag = 6.393640985e-08;
+  boost_source_lag = 6.369959430e-08;
+  boost_sink_lag = 6.393635762e-08;
   tail_n_capacitance = 7.799403172e-13;
   tail_p_capacitance = 6.136573015e-13;
   steer_width = 1.301744660e-01;
@@ -825,8 +825,8 @@ end else if (SMALL == 1) begin
   boost_sink_gain = 9.234903890e-03;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 8.957856773e-06;
-  boost_source_lag = 6.934382621e-08;
-  boost_sink_lag = 6.596692522e-08;
+  boost_source_lag = 6.934377104e-08;
+  boost_sink_lag = 6.596686350e-08;
   tail_n_capacitance = 8.903916108e-13;
   tail_p_capacitance = 6.773418290e-13;
   steer_width = 1.516702398e-01;

@@ -17,8 +17,8 @@ if (SMALL == 0) begin
   boost_sink_gain = 1.102410981e-02;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 1.069338651e-05;
-  boost_source_lag = 5.779228551e-08;
-  boost_sink_lag = 5.713617539e-08;
+  boost_source_lag = 5.779222260e-08;
+  boost_sink_lag = 5.713619583e-08;
   tail_n_capacitance = 8.267508090e-13;
   tail_p_capacitance = 6.199853808e-13;
   steer_width = 1.168235662e-01;
@@ -825,8 +825,8 @@ end else if (SMALL == 1) begin
   boost_sink_gain = 9.603634737e-03;
   boost_sink_sub = 0.000000000e+00;
   boost_sink_limit = 1.008381647e-05;
-  boost_source_lag = 6.308361591e-08;
-  boost_sink_lag = 5.897989024e-08;
+  boost_source_lag = 6.308346548e-08;
+  boost_sink_lag = 5.897985352e-08;
   tail_n_capacitance = 8.593331959e-13;
   tail_p_capacitance = 6.755741323e-13;
   steer_width = 1.168235662e-01;

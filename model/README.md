@@ -55,8 +55,7 @@ each:
 |---|---|
 | `held.sp` | rest states at eleven levels (tail node voltages, nominal offset), slew current against `e` with the output held and fb and fd held at rest (at rest, with pd driven 0.5 V up and with pu driven 0.5 V down), tail node capacitance, driver gate charge against output current, the class-AB fit and the peak currents |
 | `loop.sp` | loop gain at 0.2 V, vdd/2 and vdd-0.2 V with the mode's ladder: Miller capacitance from the crossover and the table slope, second pole from the margin, leak from the DC gain |
-| `boost.sp` | the `tail_boost` cell (with `bias` and `output_stage`) with pu or pd driven: `k`, `I_sub` and `I_lim` fitted up to 3 mA, the largest output current of a full-swing edge into the large ladder |
-| `boost_step.sp` | the same cell with pu or pd stepped across the sweep's 1.2 V in 10 ns: the lag, from the middle of the step to 1 - 1/e of the final boost |
+| `boost.sp` | the `tail_boost` cell (with `bias` and `output_stage`) with pu or pd driven: `k`, `I_sub` and `I_lim` fitted up to 3 mA, the largest output current of a full-swing edge into the large ladder; then pu or pd stepped across the sweep's 1.2 V in 10 ns for the lag, from the middle of the step to 1 - 1/e of the final boost |
 | `offset.sp` | eight mismatch samples (`MC_MM_SWITCH=1`, seeds 1 to 8) at 0.3 V, vdd/2 and vdd-0.3 V, for the offset sigma |
 | `settle.sp` | the transistors in large mode with the large ladder, measured by `nipslew.settle` |
 
