@@ -1502,12 +1502,13 @@ CI time with the matched copies
 -------------------------------
 With the copies of the section on settling over mismatch, the sample rows
 and the model's boost steps, ``.ci/run`` on a clean clone with an empty
-HOME, eight cores, took 3,082 s: pytest 380 passed, then ``signoff run`` of
-``signoff/slice_cells.toml`` 969 s, ``signoff/decoder.toml`` 637 s,
-``signoff/nipslew.toml`` 1,742 s (its rows 1,090 s and its two faults
-651 s), ``signoff/layout.toml`` 36 s and ``signoff/boost.toml`` 183 s (all
-SIGNOFF PASS), and ``signoff/slice.toml`` 2,978 s (SIGNOFF OPEN with its
-three pending rows). The buffer's configuration now runs 150 more settle
-samples, and the model bench two transient steps a mode at each corner, in
-the main run and under the limiter fault. CI stays over the 30 minutes it
+HOME, eight cores, took 2,908 s: pytest 380 passed, then ``signoff run`` of
+``signoff/slice_cells.toml`` 883 s, ``signoff/decoder.toml`` 446 s,
+``signoff/nipslew.toml`` 1,646 s (its rows 1,152 s and its two faults
+494 s), ``signoff/layout.toml`` 21 s and ``signoff/boost.toml`` 195 s (all
+SIGNOFF PASS), and ``signoff/slice.toml`` 2,799 s (SIGNOFF OPEN with its
+three pending rows). An earlier clean-clone run of the same circuit took
+3,082 s. The buffer's configuration now runs 150 more settle samples, and
+the model bench two transient steps a mode at each corner, in the main run
+and under the limiter fault. CI stays over the 30 minutes it
 aims at; this is open.
