@@ -73,9 +73,12 @@ signoff-run-%:
 	echo "signoff run signoff/$*.toml took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# once-only runs outside the locked corners; results go into the design notes
+# once-only runs outside the locked corners, the buffer's and the slice's
+# (hiz high over mismatch samples); results go into the design notes; both
+# run, and either failing fails the target
 crossings: setup gds
-	signoff run crossings/crossings.toml
+	@status=0; signoff run crossings/crossings.toml || status=1; \
+	signoff run crossings/slice_crossings.toml || status=1; exit $$status
 
 # once-only runs of the slice too long for CI: every code at the pins and
 # the twelve-line function run at every corner; results go into the notes

@@ -2,14 +2,14 @@ nipslew loop: follower loop broken at inn, five common modes
 .include ip/nipslew.spice
 .include benches/panel_ladder.spice
 
-.param small_mode=0 small_load=0 iref_ua=1.0 mode_open=0
+.param small_mode=0 small_load=0 iref_ua=1.0 mode_open=0 source_ohm=20k ladder=1 bare_cap=0
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 
 * common mode
 vcommon common 0 dc 0.3
-rcommon common inp 20k
+rcommon common inp {source_ohm}
 
 * loop break: the inductor closes the loop at dc, the capacitor injects the
 * test signal at inn; vshift moves inn against out at dc with inp held
@@ -26,7 +26,10 @@ iref 0 iref {iref_ua*1u}
 rref iref 0 100meg
 
 xbuffer vdd 0 inp inn out small iref nipslew
-xpanel out 0 panel_ladder sel={small_load}
+* ladder = 0 leaves out with bare_cap alone, for the crossings
+rpanel out panel {ladder > 0.5 ? 1m : 1e12}
+xpanel panel 0 panel_ladder sel={small_load}
+cbare out 0 {max(bare_cap, 1e-18)}
 
 .control
 set num_threads=1
@@ -45,7 +48,7 @@ foreach mode bottom low mid high top
   let level = levels[index]
   alter vcommon dc = $&level
 
-  ac dec 20 1 1g
+  ac dec 100 1 1g
   let ratio = v(out)/v(inn)
   let re = real(ratio)
   let im = imag(ratio)

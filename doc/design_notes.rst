@@ -1512,3 +1512,132 @@ three pending rows). An earlier clean-clone run of the same circuit took
 the model bench two transient steps a mode at each corner, in the main run
 and under the limiter fault. CI stays over the 30 minutes it
 aims at; this is open.
+
+Loop with hiz high
+------------------
+While hiz is high each buffer is closed on its own output through its local
+gate, its ladder is cut off by the open column gate, and out carries only the
+switch's drain junctions and wiring, about 0.3 pF. In that state the loop
+gain fell through unity near 1 to 3 MHz with about 90 deg of margin and then
+rose above unity again near 45 MHz, after its phase had passed -180 deg. The
+peak comes from an inner loop that has no ladder to damp it: pu and pd drive
+out through the drivers, out reaches the cascode sources fb and fd through
+the lead resistors and Miller capacitors, and the cascodes return to pu and
+pd. Above a few megahertz the loop gain settles on a plateau near the input
+pairs' transconductance times the 22 kOhm lead resistor, about -13 dB, and
+the inner loop's resonance lifts it by about 18 dB. A source resistance at
+inp, such as the decoder path's, lowers the peak by a few decibels (about
+4 dB with 20 kOhm in the runs below).
+
+The slice loop bench read the margin at the first unity crossing alone, at
+20 points a decade, and only at the locked corners, so it passed. It now
+reads the margin at every unity crossing, as the angle between the loop gain
+and -1 there, at 100 points a decade, and counts the net crossings of the
+negative real axis left of -1 (Nyquist); a loop that encircles -1 reports the
+negative of its least margin (``nipslew/loop.py``, for the buffer's loop
+bench as well). The loop is broken at each buffer's inn by Middlebrook's
+double injection, a voltage and then a current, so that the local gate's
+few kilohms against inn's capacitance do not bias the reading near 45 MHz.
+A run that still has loop gain above unity at 1 GHz fails.
+
+On the slice as it was (extracted, ``signoff sim signoff/slice.toml
+slice_loop`` at tt and ss_cold) the ``slice_loop`` row read 13.1 deg
+(ss_cold, small mode, the negative buffer with hiz high, at its second
+crossing) and 20.7 deg at tt, with three unity crossings in every hiz case;
+the drive cases kept one crossing and 67.6 to 95.7 deg. ``make crossings``
+now runs ``crossings/slice_crossings.toml``, which holds the hiz case in
+both modes at the four supply and temperature crossings that the locked
+corners leave out, and at ss, 5.5 V and -30 C over 30 fixed-seed mismatch
+samples. There, in small mode on the slice as it was (``signoff sim`` of that
+configuration's ``slice_loop``), the margins read -6.5 to 4.5 deg, and 13
+of the 30 samples had a loop that encircles -1. The buffer alone on the extracted strip, from a source of
+1 Ohm and with no ladder (``crossings/crossings.toml``, tt), was stable with
+nothing on out but not with 1 pF (-21 deg in large mode, -43 deg in small
+mode; 25 deg from 20 kOhm), nor with 10 or 100 pF.
+
+Attempts (margins on the schematic with estimated wire loads, from a short
+deck that breaks the buffer's loop as the loop bench does, with no ladder and
+0, 0.5, 1 and 10 pF on out, not kept, and the gain margin of the peak where
+it stays below unity):
+
+1. Local Miller capacitors of 0.1 pF from each driver gate to out. They damp
+   the inner loop at its source: from a 1 Ohm source the peak stays 11 dB
+   under unity with nothing on out and 6 dB with 1 pF at four corners, and
+   on the extracted slice at ss, 5.5 V and -30 C all 60 samples of both modes
+   kept one crossing and 87 to 100 deg. But they load pu and pd through the
+   whole swing. On the extracted strip the margin with a ladder fell to
+   51.5 deg (ff_hot, large mode, small ladder; 62.4 before), the settling
+   slowed (large fall 2.46 us at ss_cold, small fall 1.88 us), and in large
+   mode with the small ladder the fall at ss_cold undershot its final level
+   by 180 mV, so that ``settle_tail`` read 9.9%. On the schematic the same
+   fall read 5.8% with both capacitors and 0.014% with the one on pu alone,
+   so most of it comes from the capacitor on pd, which the falling output
+   drags through the whole edge.
+2. The capacitor on pu alone, 75 to 200 fF: with 0.1 pF the peak stays 8 dB
+   under unity with nothing on out and 3 dB with 1 pF, but ``settle_tail``
+   read 0.062% on the schematic (0.041% without), and 0.12 to 0.35% with
+   0.15 and 0.2 pF. Half of it beside the snubber below read 0.051%.
+3. An RC snubber from out to vss. Above its corner it holds out resistive,
+   which damps the inner loop; a ladder's first section is far heavier, so
+   with either ladder the snubber changes neither margin nor settling (on the
+   schematic ``settle_tail`` 0.031% against 0.033% at ss_cold in large mode
+   with the small ladder). Of 1.5 to 10 kOhm and 1 to 5 pF, 3 kOhm with
+   3 pF (the kit's devices) keeps the peak, from a 1 Ohm source, 6.6 dB
+   under unity with nothing on out, 4.0 dB with 0.5 pF and 1.7 dB with 1 pF
+   at worst over six corners (ss, 5.5 V, -30 C); from 20 kOhm 10.4, 7.5 and
+   5.3 dB (ss_cold). Bare capacitors of 10 pF and more still give an
+   unstable loop, as before. 2 kOhm with 5 pF gives 4.3 dB with 1 pF, at
+   two thirds more area; an RC of 10 kOhm and 0.5 pF on each cascode source
+   made the loop worse.
+
+Attempt 3 is the circuit now (``ip/output_stage.spice``): a 3 kOhm poly
+resistor and a 24 x 62 um MIM capacitor of 3 pF from out to vss. It
+is drawn at the bottom of the strip, under the pMOS driver, with the other
+trunks carried on met2 under the plate; the strip grew to 31.00 x 298.67 um
+(9,259 um2, from 7,218), and the drawn slice to 160.76 x 1229.50 um. DRC and
+LVS pass (104 devices).
+
+``signoff run signoff/nipslew.toml`` on the redrawn strip meets every row.
+With either ladder the figures barely moved: phase margin 61.8 deg at worst
+(ff_hot, large mode, small ladder; 62.4 deg before), settling at ss_hot 1.46
+and 1.73 us large, 1.25 and 1.36 us small (1.48, 1.75, 1.27 and 1.36 us),
+``settle_tail`` 0.049% (ss_hot, small mode, large ladder), the sample rows
+1.65 and 3.05 us, ``model_agreement`` 13.2% at tt with the parameters
+regenerated. The offset sigmas of 30 samples moved: 1.78, 0.85 and 1.38 mV at
+worst (2.95, 1.38 and 1.94 mV before). The snubber adds no DC path. On the
+schematic, where the two devices come last in the netlist, the same rows read
+as before (2.93, 1.41 and 1.89 mV); in the extracted netlist they stand among
+the others (devices 127 and 181 of 211), so the devices after them draw other
+random numbers. With 100 samples at tt on the extracted
+strip (``signoff sim`` with ``--samples 100`` and seeds 1 and 2) the sigma at
+0.3 V reads 2.47 and 2.80 mV.
+
+On the slice (``signoff run signoff/slice.toml``, extracted) every buffer's
+loop now crosses unity once in every case: 61.3 deg at worst through the
+column and sense gates (ff_hot, large mode, small ladder) and 83.2 to
+100.0 deg with hiz high. The settling rows read 1.74 us large (ss_hot) and
+1.10 us small (ss_cold). The listed misses moved a little: the small panel's
+charge ratio reads 55.05% (55.44% before), the crowd rows 1.0004 to 1.46 us
+and 0.62 to 0.87 us. The drawn cells pass DRC and LVS in
+``signoff/layout.toml`` and ``signoff/slice_cells.toml``.
+
+``make crossings`` on the repaired strip and slice:
+
+- ``crossings/slice_crossings.toml`` ends SIGNOFF PASS. With hiz high the
+  loop crosses unity once in all 68 runs: 82.6 to 106.5 deg at the four
+  crossings (ss at 5.5 V, -30 and 85 C; ff at 4.5 V, -30 and 85 C), and at
+  ss, 5.5 V, -30 C over 30 samples 90.7 to 91.6 deg in large mode and 105.6
+  to 107.0 deg in small mode, with no loop that encircles -1.
+- ``crossings/crossings.toml`` ends SIGNOFF FAIL with two rows missed. The
+  new row ``phase_margin_bare_cap`` (10 and 100 pF on out with no ladder)
+  misses in 40 of its 44 cases (-69.4 deg at worst, the loop encircling -1),
+  which the datasheet states as outside the load range. ``settle_tail``
+  reads 0.061% at ss, 85 C with iref at 0.9 uA, in large mode with the
+  small ladder (0.067% before), the miss recorded since the first runs. The
+  new row ``phase_margin_no_ladder`` (nothing or 1 pF on out, a 1 Ohm or
+  20 kOhm source) reads 81.7 to 102.2 deg with one crossing in all 88 cases.
+  Every other row is met: phase margin with the ladders 58.6 deg at worst
+  (ss, 85 C, low resistors and capacitors), large-panel settling 1.52 and
+  1.85 us at worst, rest current 12.3, 13.6 and 14.9 uA at tt with iref at
+  0.9, 1.0 and 1.1 uA.
+

@@ -250,8 +250,8 @@ schematics with estimated wire loads, at the five locked corners.
      - The drawn buffer is 255 um wide and cannot be placed at a channel
        pitch.
      - serious
-     - The buffer redrawn as one strip, now 31.00 x 232.84 um (7,218 um2,
-       44% over the 5,000 um2 target), and the slice drawn in 31 um column
+     - The buffer redrawn as one strip, now 31.00 x 298.67 um (9,259 um2,
+       85% over the 5,000 um2 target), and the slice drawn in 31 um column
        strips (design notes, column strips).
      - ``signoff/layout.toml`` (DRC, LVS and a row on the strip alone, and
        the layout fault ``swapped_miller_plates``); every row of
@@ -348,3 +348,9 @@ Later findings
      - serious
      - Copies of sixteen 4.5/2 um fingers each.
      - Rows ``settle_large_rise_samples`` and ``settle_large_fall_samples``.
+   * - M2
+     - With hiz high and no ladder, a 45 MHz peak crossed unity; 13 of 30
+       samples at ss, 5.5 V, -30 C were unstable.
+     - serious
+     - 3 kOhm, 3 pF snubber on out.
+     - Rows ``slice_loop`` and ``slice_loop_hiz_samples`` (``make crossings``).

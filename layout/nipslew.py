@@ -2,8 +2,8 @@ import klayout.db as db
 
 from kit import (
     NWELL, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, MARGIN, STRIP, BAR_GAP, BAR, TAP_BAND, WELL_ENCLOSURE,
-    WELL_HALO, ISO_GAP, ISO_OUTSIDE, ISO_INSIDE, Part, shape, cuts, stack, pin, cover, mos, tap, well,
-    isolated, floating_pair, cap, res, new_layout, save,
+    WELL_HALO, ISO_GAP, ISO_OUTSIDE, ISO_INSIDE, PASSIVE_HALO, Part, shape, cuts, stack, pin, cover, mos, tap,
+    well, isolated, floating_pair, cap, res, new_layout, save,
 )
 
 WIDTH = 31.0
@@ -25,6 +25,8 @@ TRUNKS = {
 DEEP_GAP = 4.1
 LANE = (0.2, 1.1)
 WIDE = {"vdd": 1.0, "out": 1.0}
+# met3 trunks keep this far from a capacitor's plate
+PLATE_SPACE = 1.25
 
 
 def via1(cell, box):
@@ -49,6 +51,7 @@ class Router:
         self.landings = {}
         self.edges = []
         self.extents = {}
+        self.plates = []
 
     def hook(self, net, rects, y, over=()):
         # a met2 strap at y over the net's met1 rects, and over the met2 boxes in over, to its trunk
@@ -69,6 +72,11 @@ class Router:
         self.landings.setdefault(net, []).append(0.0)
         self.edges.append(net)
 
+    def plate(self, part, net):
+        # a capacitor's keep-out for the met3 trunks, which pass under its plate on met2; the trunk
+        # of the plate's own net runs into it on met3
+        self.plates.append((part.box.enlarged(PLATE_SPACE - PASSIVE_HALO, PLATE_SPACE - PASSIVE_HALO), net))
+
     def finish(self, split):
         # trunks on met3 below split, met1 risers above it
         spans = []
@@ -78,7 +86,19 @@ class Router:
             low = [y for y in ys if y <= split]
             high = [y for y in ys if y >= split]
             if low:
-                trunk = shape(self.cell, MET3, x, min(low), right, max(low) + STRAP)
+                start, end = min(low), max(low) + STRAP
+                for keep, own in sorted(self.plates, key=lambda plate: plate[0].bottom):
+                    if own == net or keep.right <= x or right <= keep.left or end <= keep.bottom or keep.top <= start:
+                        continue
+                    if start > keep.bottom - STRAP or end < keep.top + STRAP or \
+                            any(keep.bottom - STRAP < y < keep.top for y in low):
+                        raise ValueError(f"trunk {net} ends under a capacitor")
+                    spans.append((net, MET3, shape(self.cell, MET3, x, start, right, keep.bottom)))
+                    shape(self.cell, MET2, x, keep.bottom - STRAP, right, keep.top + STRAP)
+                    for y in (keep.bottom - STRAP, keep.top):
+                        cuts(self.cell, VIA2, db.DBox(x, y, right, y + STRAP), 0.2, 0.2, 0.085, 0.085)
+                    start = keep.top
+                trunk = shape(self.cell, MET3, x, start, right, end)
                 spans.append((net, MET3, trunk))
                 for y in low:
                     if y > 0.0 or net not in self.edges:
@@ -215,9 +235,9 @@ def draw_nipslew(layout):
     pin(top, "vss", vss)
     pin(top, "vdd", vdd)
     route.hook("vss", [near(vss, "vss")], 0.8)
-    route.hook("vdd", [near(vdd, "vdd")], vdd.bottom + 0.8)
+    power = route.hook("vdd", [near(vdd, "vdd")], vdd.bottom + 0.8)
 
-    y = draw_drivers(top, route, vdd.top)
+    y = draw_drivers(top, route, power.top)
     y = draw_mirror(top, route, y)
     y, rb, deep = draw_floating(top, route, y)
     y = draw_cascodes(top, route, y)
@@ -238,15 +258,31 @@ def draw_nipslew(layout):
 
 
 def draw_drivers(cell, route, y):
-    # pmos driver and its sense finger in a vdd well tapped under the rail
-    ntap = tap(cell, 1.65, y - TAP_BAND + MARGIN, 24.27, "n", "vdd")
+    # snubber capacitor over the rail landings, its bottom plate on the vss trunk; the plate
+    # starts high enough that the met2 under it clears the vdd strap at y
+    snubber = cap(cell, -0.4, y + 0.25 + STRAP + PLATE_SPACE - PASSIVE_HALO, 24, 62, "sn", "vss")
+    route.plate(snubber, "vss")
+    # the vdd tap's strap sits clear of the end of the vdd trunk's met2 run under the plate
+    y = snubber.box.top + PLATE_SPACE - PASSIVE_HALO + 3 * STRAP
+
+    # pmos driver and its sense finger in a vdd well tapped above the capacitor
+    ntap = floor(cell, route, 1.65, y - TAP_BAND + MARGIN, 24.27, "n", "vdd")
     pdrv = mos(cell, 1.65, ntap.box.top, "p", 2, 0.8, ["vdd", "out"] * 10 + ["vdd"], ["pu"] * 20)
     psense = mos(cell, pdrv.box.right, ntap.box.top, "p", 2, 0.8, ["psrc", "ru"], ["pu"])
     stub(cell, pdrv, "vdd", ntap.pins["vdd"][0])
     shape(cell, NWELL, ntap.box.left - WELL_ENCLOSURE, ntap.box.bottom - WELL_ENCLOSURE,
           psense.box.right + WELL_ENCLOSURE, pdrv.box.top + WELL_ENCLOSURE)
-    levels(route, [pdrv, psense], ["out", "ru", "psrc"], strips(pdrv, "out")[0].bottom + 0.05, 0.75)
+
+    # snubber resistor beside the driver, its out end on the driver's out strap
+    resistor = res(cell, snubber.box.right, pdrv.box.bottom - 8.0, 5.3, "sn", "out")
+    levels(route, [pdrv, psense, resistor], ["out", "ru", "psrc"], strips(pdrv, "out")[0].bottom + 0.05, 0.75)
     bar_strap(route, [pdrv, psense], "pu")
+
+    # sn from the plate's landing up to the resistor on met4
+    land, end = snubber.pins["sn"][0], resistor.pins["sn"][0]
+    stack(cell, end, 1, 4)
+    shape(cell, MET4, land.left, land.bottom, land.right, end.top)
+    shape(cell, MET4, land.left, end.bottom, end.right, end.top)
 
     # nmos driver, two rows of 20 around a shared strap zone
     nets = ["vss", "out"] * 10 + ["vss"]

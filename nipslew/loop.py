@@ -1,3 +1,4 @@
+import collections
 import sys
 
 import numpy as np
@@ -18,7 +19,15 @@ MAX_BAND_ERROR = 45.0
 MAX_REST = 0.01
 
 
-def margins(table):
+Loop = collections.namedtuple("Loop", "margin gain crossover crossings encirclements")
+
+
+def stability(table):
+    # The margin is read at every unity crossing, as the angle between L and
+    # -1 there, and the worst counts. Stability is Nyquist's: the net number
+    # of times L crosses the negative real axis left of -1, which must be
+    # zero for a loop that is stable when open; a loop that fails it gets
+    # the negative of its least margin.
     frequency = table["frequency"]
     if frequency[0] <= 0:
         raise DataError(f"{table.filename}: frequencies must be positive")
@@ -30,6 +39,9 @@ def margins(table):
     if decibels[0] < BAND_DB:
         raise DataError(f"{table.filename}: loop gain is below {BAND_DB:g} dB at the lowest "
                         "frequency, so its integrator band cannot be found")
+    if decibels[-1] >= 0:
+        raise DataError(f"{table.filename}: loop gain is still {decibels[-1]:.1f} dB at the highest "
+                        "frequency, so crossings above it cannot be ruled out")
     band = int(np.flatnonzero(decibels < BAND_DB)[0])
     phase = np.degrees(np.angle(gain))
     phase[band:] = phase[band] + np.degrees(np.unwrap(np.radians(phase[band:] - phase[band])))
@@ -37,15 +49,31 @@ def margins(table):
         raise DataError(f"{table.filename}: loop gain phase is {phase[band]:.1f} deg where |L| "
                         "falls through 100, expected near -90")
 
-    below = np.flatnonzero(decibels < 0)
-    if below.size == 0:
-        raise DataError(f"{table.filename}: loop gain never falls through 1")
-    index = int(below[0]) - 1
-    fraction = decibels[index] / (decibels[index] - decibels[index + 1])
     logarithm = np.log10(frequency)
-    crossover = 10 ** (logarithm[index] + fraction * (logarithm[index + 1] - logarithm[index]))
-    margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(margin), float(decibels[0]), float(crossover)
+    crossings = []
+    for index in np.flatnonzero(np.diff(np.signbit(decibels))):
+        fraction = decibels[index] / (decibels[index] - decibels[index + 1])
+        at = 10 ** (logarithm[index] + fraction * (logarithm[index + 1] - logarithm[index]))
+        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+        crossings.append((float(at), float(180 - abs((angle + 180) % 360 - 180))))
+
+    encirclements = 0
+    imaginary = gain.imag
+    for index in np.flatnonzero(np.diff(np.signbit(imaginary))):
+        fraction = imaginary[index] / (imaginary[index] - imaginary[index + 1])
+        real = gain.real[index] + fraction * (gain.real[index + 1] - gain.real[index])
+        if real < -1:
+            encirclements += 1 if imaginary[index] > 0 else -1
+
+    margin = min(angle for _, angle in crossings)
+    if encirclements:
+        margin = -margin
+    return Loop(margin, float(decibels[0]), crossings[0][0], len(crossings), encirclements)
+
+
+def margins(table):
+    loop = stability(table)
+    return loop.margin, loop.gain, loop.crossover
 
 
 def dc_gain(table):

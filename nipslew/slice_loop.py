@@ -1,6 +1,6 @@
 import sys
 
-from nipslew.loop import margins
+from nipslew.loop import stability
 from nipslew.waveform import DataError, parser, read, run
 
 PROGRAM = "nipslew.slice_loop"
@@ -13,29 +13,33 @@ MIN_GAIN_DB = 60.0
 
 
 def measure(options, folder):
+    states = {high: STATES[high] for high in options.states}
     results = []
     for code in options.codes:
-        for high, state in STATES.items():
+        for high, state in states.items():
             for buffer in BUFFERS:
                 table = read(folder, f"loop_{buffer}_hiz{high}_{code}.dat", ["frequency", "re", "im"])
-                margin, gain, crossover = margins(table)
-                if gain < MIN_GAIN_DB:
-                    raise DataError(f"{table.filename}: loop gain {gain:.1f} dB at the lowest frequency, "
+                loop = stability(table)
+                if loop.gain < MIN_GAIN_DB:
+                    raise DataError(f"{table.filename}: loop gain {loop.gain:.1f} dB at the lowest frequency, "
                                     f"at least {MIN_GAIN_DB:g} expected (false operating point?)")
-                results.append((code, state, buffer, margin, gain, crossover))
+                results.append((code, state, buffer, loop))
 
     def worst(keep):
-        return min(result[3] for result in results if keep(result))
+        return min(loop.margin for code, state, buffer, loop in results if keep(code, state, buffer))
 
-    figures = [("pm_deg", worst(lambda result: True))]
-    figures += [(f"pm_{state}_deg", worst(lambda result, state=state: result[1] == state))
-                for state in STATES.values()]
-    figures += [(f"pm_{buffer}_deg", worst(lambda result, buffer=buffer: result[2] == buffer))
+    figures = [("pm_deg", worst(lambda *_: True))]
+    figures += [(f"pm_{state}_deg", worst(lambda code, kept, buffer, state=state: kept == state))
+                for state in states.values()]
+    figures += [(f"pm_{buffer}_deg", worst(lambda code, state, kept, buffer=buffer: kept == buffer))
                 for buffer in BUFFERS]
-    figures += [(f"pm_code{code}_deg", worst(lambda result, code=code: result[0] == code))
+    figures += [(f"pm_code{code}_deg", worst(lambda kept, state, buffer, code=code: kept == code))
                 for code in options.codes]
-    figures.append(("gain_db", min(result[4] for result in results)))
-    figures.append(("ugf_hz", min(result[5] for result in results)))
+    loops = [result[3] for result in results]
+    figures.append(("gain_db", min(loop.gain for loop in loops)))
+    figures.append(("ugf_hz", min(loop.crossover for loop in loops)))
+    figures.append(("crossings", max(loop.crossings for loop in loops)))
+    figures.append(("unstable_loops", sum(loop.encirclements != 0 for loop in loops)))
     return figures
 
 
@@ -46,10 +50,19 @@ def code(text):
     return value
 
 
+def state(text):
+    for high, name in STATES.items():
+        if text == name:
+            return high
+    raise ValueError(text)
+
+
 def main(argv=None):
     arguments = parser(PROGRAM)
     arguments.add_argument("--codes", type=code, nargs="+", required=True,
                            help="codes of the deck's cases, both sides alike")
+    arguments.add_argument("--states", type=state, nargs="+", default=list(STATES),
+                           help="states of the deck's cases: drive (hiz low), hiz (hiz high)")
     return run(PROGRAM, arguments, measure, argv)
 
 

@@ -175,3 +175,27 @@ def boost_run(folder, boosts=BOOST_LEVELS, drivers=(9e-6, 9e-6), supply=14e-6, e
         write(folder / f"boost_{mode}.dat", ["time", "i(vdd)", "boost", "ndrv", "pdrv"], scale,
               -supply * settling, boost * settling, drivers[0] * settling, drivers[1] * settling)
     return []
+
+
+def resonant_loop(frequency, peak_q, resonance=40e6, gain=1e4, first_pole=100.0, second_pole=2e8):
+    # a two-pole loop with a peak at the resonance: the pole pair's Q over
+    # the zero pair's Q of 0.5 sets its height
+    def pair(quality):
+        ratio = frequency / resonance
+        return 1 + 1j * ratio / quality - ratio ** 2
+    return loop_gain(frequency, gain, first_pole, second_pole) * pair(0.5) / pair(peak_q)
+
+
+def resonant_closed_poles(peak_q, resonance=40e6, gain=1e4, first_pole=100.0, second_pole=2e8):
+    # roots of D + N for L = N / D, in s
+    w = 2 * np.pi * resonance
+    numerator = gain * np.array([1 / w ** 2, 1 / (0.5 * w), 1.0])
+    denominator = np.polymul(np.polymul([1 / (2 * np.pi * first_pole), 1.0], [1 / (2 * np.pi * second_pole), 1.0]),
+                             [1 / w ** 2, 1 / (peak_q * w), 1.0])
+    return np.roots(np.polyadd(denominator, numerator))
+
+
+def resonant_file(path, peak_q):
+    frequency = np.logspace(0, 9, 9001)
+    ratio = -resonant_loop(frequency, peak_q)
+    write(path, ["frequency", "re", "im"], frequency, ratio.real, ratio.imag)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from synthetic import MODES, loop_dc_file, loop_expected, loop_file, loop_run
+from synthetic import (MODES, loop_dc_file, loop_expected, loop_file, loop_run, resonant_closed_poles,
+                       resonant_file)
 from conftest import assert_failed
 
 # gain, first pole and second pole; the least gain, margin and crossover sit in different loops
@@ -45,7 +46,7 @@ def test_no_crossing_fails(tmp_path, bench):
     loop_run(tmp_path)
     loop_file(tmp_path / "loop_mid.dat", 1e4, 100.0, 3e6, frequency=np.logspace(0, 5, 501))
     result = bench("loop", tmp_path)
-    assert_failed(result, "never falls through 1")
+    assert_failed(result, "still 20.0 dB at the highest frequency")
 
 
 def test_gain_below_one_fails(tmp_path, bench):
@@ -127,3 +128,17 @@ def test_missing_dc_file_fails(tmp_path, bench):
     (tmp_path / "loop_dc_bottom.dat").unlink()
     result = bench("loop", tmp_path)
     assert_failed(result, "loop_dc_bottom.dat")
+
+
+@pytest.mark.parametrize("peak_q, margin", [(40, 21.07), (80, 4.93), (160, -2.69)])
+def test_margin_at_every_crossing(tmp_path, bench, peak_q, margin):
+    # the peak near 40 MHz crosses unity twice more; at Q = 160 the closed
+    # loop has a right-half-plane pair, so its margin reads negative
+    assert (max(resonant_closed_poles(peak_q).real) > 0) == (margin < 0)
+    loop_run(tmp_path)
+    resonant_file(tmp_path / "loop_high.dat", peak_q)
+    result = bench("loop", tmp_path)
+    assert result.status == 0, result.err
+    assert result.figures["pm_high_deg"] == pytest.approx(margin, abs=0.3)
+    assert result.figures["pm_deg"] == pytest.approx(margin, abs=0.3)
+    assert result.figures["ugf_high_hz"] == pytest.approx(1.0012e6, rel=2e-3)

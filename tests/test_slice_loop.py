@@ -1,6 +1,6 @@
 import pytest
 
-from synthetic import loop_expected, loop_file
+from synthetic import loop_expected, loop_file, resonant_file
 from conftest import assert_failed
 
 CODES = ("0", "128")
@@ -8,11 +8,11 @@ OPTIONS = ["--codes", *CODES]
 PLAIN = (1e4, 100.0, 3e6)
 
 
-def loop_run(folder, loops=None):
+def loop_run(folder, loops=None, states=(0, 1)):
     # loops maps (buffer, hiz, code) to a two-pole loop; the rest get PLAIN
     loops = loops or {}
     for code in CODES:
-        for high in (0, 1):
+        for high in states:
             for buffer in ("p", "n"):
                 loop = loops.get((buffer, high, code), PLAIN)
                 loop_file(folder / f"loop_{buffer}_hiz{high}_{code}.dat", *loop)
@@ -93,3 +93,40 @@ def test_code_out_of_range_fails(tmp_path, bench):
     with pytest.raises(SystemExit) as stop:
         bench("slice_loop", tmp_path, "--codes", "0", "256")
     assert stop.value.code != 0
+
+
+@pytest.mark.parametrize("peaks, unstable, least", [
+    ({("n", 1, "128"): 40}, 0, 21.07),
+    ({("n", 1, "128"): 160}, 1, -2.69),
+    ({("n", 1, "128"): 160, ("p", 1, "0"): 160, ("p", 0, "0"): 80}, 2, -2.69),
+])
+def test_every_crossing_and_encirclement(tmp_path, bench, peaks, unstable, least):
+    loop_run(tmp_path)
+    for (buffer, high, code), peak_q in peaks.items():
+        resonant_file(tmp_path / f"loop_{buffer}_hiz{high}_{code}.dat", peak_q)
+    result = bench("slice_loop", tmp_path, *OPTIONS)
+    assert result.status == 0, result.err
+    figures = result.figures
+    assert figures["pm_deg"] == pytest.approx(least, abs=0.3)
+    assert figures["pm_hiz_deg"] == pytest.approx(least, abs=0.3)
+    assert figures["pm_drive_deg"] == pytest.approx(4.93 if ("p", 0, "0") in peaks else margin(PLAIN), abs=0.3)
+    assert figures["unstable_loops"] == unstable
+    assert figures["crossings"] == 3
+    assert figures["ugf_hz"] == pytest.approx(min(loop_expected(*PLAIN, lowest=1.0)[2], 1.0012e6), rel=2e-3)
+
+
+def test_hiz_state_alone(tmp_path, bench):
+    loop_run(tmp_path, {("p", 1, "0"): (1e4, 100.0, 1e6)}, states=(1,))
+    result = bench("slice_loop", tmp_path, *OPTIONS, "--states", "hiz")
+    assert result.status == 0, result.err
+    figures = result.figures
+    assert figures["pm_deg"] == pytest.approx(51.83, abs=0.05)
+    assert "pm_drive_deg" not in figures
+    assert figures["crossings"] == 1
+    assert figures["unstable_loops"] == 0
+
+
+def test_missing_state_fails(tmp_path, bench):
+    loop_run(tmp_path, states=(1,))
+    result = bench("slice_loop", tmp_path, *OPTIONS)
+    assert_failed(result, "cannot read")

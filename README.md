@@ -55,33 +55,33 @@ SIGNOFF PASS.
 
 | Row | Limit | Schematic | Where | Extracted | Where |
 |---|---|---|---|---|---|
-| 99.9% settling, large panel, rising | 5.0 us | 1.34 us | ss_hot | 1.48 us | ss_hot |
-| 99.9% settling, large panel, falling | 5.0 us | 1.57 us | ss_hot | 1.75 us | ss_hot |
-| 99.9% settling, small panel, rising | 2.0 us | 1.12 us | ss_hot | 1.27 us | ss_hot |
-| 99.9% settling, small panel, falling | 2.0 us | 1.29 us | ss_cold | 1.36 us | ss_hot |
+| 99.9% settling, large panel, rising | 5.0 us | 1.32 us | ss_hot | 1.46 us | ss_hot |
+| 99.9% settling, large panel, falling | 5.0 us | 1.55 us | ss_hot | 1.73 us | ss_hot |
+| 99.9% settling, small panel, rising | 2.0 us | 1.11 us | ss_hot | 1.25 us | ss_hot |
+| 99.9% settling, small panel, falling | 2.0 us | 1.24 us | ss_cold | 1.36 us | ss_hot |
 | quiescent current, large panel | 16 uA | 13.6 uA | tt | 13.6 uA | tt |
 | quiescent current, small panel | 40 uA | 33.3 uA | tt | 33.3 uA | tt |
-| offset sigma at 0.3 V, 30 samples | 3.0 mV | 2.93 mV | ff_hot | 2.95 mV | ff_hot |
-| offset sigma at vdd/2, 30 samples | 3.0 mV | 1.41 mV | ff_hot | 1.38 mV | ss_hot |
-| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 1.89 mV | ff_hot | 1.94 mV | ss_hot |
-| unity-gain phase margin, five common modes | 45 deg | 55.7 deg | ff_hot, large mode, small ladder | 62.4 deg | ff_hot, large mode, small ladder |
+| offset sigma at 0.3 V, 30 samples | 3.0 mV | 2.93 mV | ff_hot | 1.78 mV | ff_hot |
+| offset sigma at vdd/2, 30 samples | 3.0 mV | 1.41 mV | ff_hot | 0.85 mV | ff_hot |
+| offset sigma at vdd-0.3 V, 30 samples | 3.0 mV | 1.89 mV | ff_hot | 1.38 mV | ss_hot |
+| unity-gain phase margin at every unity crossing, five common modes | 45 deg | 54.8 deg | ff_hot, large mode, small ladder | 61.8 deg | ff_hot, large mode, small ladder |
 | open-loop DC gain, five common modes | 72 dB | 76.2 dB | ff_hot, small mode | 76.7 dB | ff_hot, small mode |
 | rest current change across edges | 10% | 0.38% | ff_cold | 0.39% | ss_cold |
 | output error 20 us after power-up | 10 mV | 0.14 mV | ff_hot, small mode | 0.13 mV | ff_hot, small mode |
-| line-end error, twelve-line pattern | 10 mV | 0.39 mV | tt | 0.43 mV | tt |
+| line-end error, twelve-line pattern | 10 mV | 0.40 mV | tt | 0.43 mV | tt |
 | line-end error after full-swing edges | 10 mV | 0.61 mV | ff_hot, small mode | 0.62 mV | ff_hot, small mode |
-| model against transistors, large-panel settling | 15% | | | 12.1% | tt |
-| partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.36 us | ss_hot | 1.41 us | ss_cold |
-| partial rise from 2.0 V, large panel (project row) | 5.0 us | 1.01 us | ss_cold | 1.31 us | ss_hot |
-| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.84 us | ss_cold | 0.93 us | ss_cold |
-| partial rise from 2.0 V, small panel (project row) | 2.0 us | 0.97 us | ss_hot | 1.20 us | ss_hot |
-| settling over 30 mismatch samples, large panel, rising (project row) | 5.0 us | 3.42 us | ss_hot | 1.76 us | ss_hot |
-| settling over 30 mismatch samples, large panel, falling (project row) | 5.0 us | 2.80 us | ss_hot | 3.78 us | ss_hot |
-| tail after each edge (project row) | 0.05% | 0.041% | ss_hot, small mode, large ladder | 0.049% | ss_hot, large mode, small ladder |
+| model against transistors, large-panel settling | 15% | | | 13.2% | tt |
+| partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.33 us | ss_hot | 1.40 us | ss_cold |
+| partial rise from 2.0 V, large panel (project row) | 5.0 us | 0.99 us | ss_cold | 1.28 us | ss_hot |
+| partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.83 us | ss_cold | 0.93 us | ss_cold |
+| partial rise from 2.0 V, small panel (project row) | 2.0 us | 0.96 us | ss_hot | 1.18 us | ss_hot |
+| settling over 30 mismatch samples, large panel, rising (project row) | 5.0 us | 3.41 us | ss_hot | 1.65 us | ss_hot |
+| settling over 30 mismatch samples, large panel, falling (project row) | 5.0 us | 2.78 us | ss_hot | 3.05 us | ss_hot |
+| tail after each edge (project row) | 0.05% | 0.041% | ss_hot, small mode, large ladder | 0.049% | ss_hot, small mode, large ladder |
 | negative dc gain points (project row) | 0 | 0 | | 0 | |
 | boost remainder at rest, 30 samples (project row) | 0.5 uA | 0.12 uA | ff_cold, large mode | schematic row | |
-| model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 2.11 us | ss_cold, fall |
-| model's settling, small panel, rise and fall (project rows) | 2.0 us | | | 1.66 us | ss_hot, fall |
+| model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 2.10 us | ss_cold, fall |
+| model's settling, small panel, rise and fall (project rows) | 2.0 us | | | 1.68 us | ss_hot, fall |
 | model parameters against the committed files (project row) | 1% | | | 0% | every corner |
 | model, Verilator against Icarus (project row) | 1% | | | 0% | every corner |
 | supply rejection at 1 kHz (stretch project row) | 60 dB | | | 65.8 dB | ss_hot, large mode |
@@ -89,9 +89,13 @@ SIGNOFF PASS.
 The model rows come from the command bench `model`, which characterises the
 extracted buffer at each corner, runs `model/nipslew.sv` in Verilator and
 Icarus and compares it with the transistors. The stretch rows on the
-extracted buffer: large-panel settling within 3.5 us is met (1.48 and
-1.75 us); the 1.5 mV offset sigma is met at vdd/2 (1.38 mV) and missed at
-0.3 V (2.95 mV, ff_hot) and vdd-0.3 V (1.94 mV, ss_hot). Every one of the
+extracted buffer: large-panel settling within 3.5 us is met (1.46 and
+1.73 us); the 1.5 mV offset sigma is met at vdd/2 (0.85 mV) and vdd-0.3 V
+(1.38 mV, ss_hot) and missed at 0.3 V (1.78 mV, ff_hot). These 30-sample
+sigmas move by up to 40% when a device is added, because the extracted
+netlist's order sets which random number each device draws: with 100
+samples at tt and seeds 1 and 2 the sigma at 0.3 V reads 2.47 and 2.80 mV
+(design notes, loop with hiz high). Every one of the
 30 mismatch samples at every corner settles within 5.0 us in large mode
 with the large ladder, each against its own static output, so that its
 offset counts only in the offset rows (design notes, settling over
@@ -112,8 +116,8 @@ maximum figures, curves and application notes, is `doc/datasheet.rst`.
 The buffer is drawn as one strip of the 31 um channel pitch (`layout/nipslew.py`,
 one klayout.db script; the picture is turned on its side, the strip's bottom
 edge at the left), so that buffers abut side by side across a column array.
-From the supply rails at the bottom up: the drivers and their sense
-fingers, the bottom mirror in common centroid, the floating class-AB pair
+From the supply rails at the bottom up: the output snubber (its 3 pF MIM
+capacitor and its resistor), the drivers and their sense fingers, the bottom mirror in common centroid, the floating class-AB pair
 and the summing stage's floating source in isolated p-wells over deep
 n-wells, the cascodes, the upper vdd well (with the boost's copies into
 the top folding nodes as four rows of series chains), the bias nMOS and
@@ -122,21 +126,22 @@ both input pairs as two-row common-centroid quads under the two MIM Miller
 capacitors. Each net runs on one vertical met3 trunk. The 47 long fingers
 that no longer fit across the strip are turned on their side in four
 bands. `signoff run signoff/layout.toml` checks the cell alone: Magic and
-KLayout DRC, netgen LVS (102 devices, 7 ports), capacitance extraction, one settling
-row and a layout fault. The strip misses the 5,000 um2 target by 44%.
+KLayout DRC, netgen LVS (104 devices, 7 ports), capacitance extraction, one settling
+row and a layout fault. The strip misses the 5,000 um2 target by 85%, a
+third of its area being MIM capacitors.
 
 Every drawn cell, read from the GDS that `make gds` writes:
 
 | Cell | Script | Width | Height | Area | Checked in |
 |---|---|---|---|---|---|
-| nipslew (buffer strip) | `layout/nipslew.py` | 31.00 um | 232.84 um | 7,218 um2 | `signoff/layout.toml`, `signoff/nipslew.toml` |
+| nipslew (buffer strip) | `layout/nipslew.py` | 31.00 um | 298.67 um | 9,259 um2 | `signoff/layout.toml`, `signoff/nipslew.toml` |
 | decoder_p, decoder_n | `layout/decoder.py` | 31.00 um | 825.875 um | 25,602 um2 each | `signoff/decoder.toml` |
 | gamma_string | `layout/gamma_string.py` | 40.38 um | 784.40 um | 31,674 um2 | `signoff/slice_cells.toml` |
 | polarity_switch (two 31 um halves) | `layout/polarity_switch.py` | 62.00 um | 68.95 um | 4,275 um2 | `signoff/slice_cells.toml` |
-| nipslew_pair (the drawn slice) | `layout/nipslew_pair.py` | 160.76 um | 1163.665 um | 187,071 um2 | `signoff/slice_cells.toml` |
+| nipslew_pair (the drawn slice) | `layout/nipslew_pair.py` | 160.76 um | 1229.50 um | 197,654 um2 | `signoff/slice_cells.toml` |
 
 A column strip (decoder, buffer and half of the polarity switch) is 31 um
-wide and 1,164 um tall in the slice; the strings, drawn once a polarity,
+wide and 1,230 um tall in the slice; the strings, drawn once a polarity,
 sit beside the two strips with their supply spines.
 
 ## The two-column slice
@@ -176,8 +181,10 @@ comes from its neighbour instead of the supply.
 Each buffer closes its loop at the column it drives, through a sense gate
 beside its column gate, so the column gate's resistance is inside the loop
 and the ladder current through it leaves no error at the pin. While hiz is
-high a local feedback gate closes each buffer on its own output. The gate
-drivers interlock the share gate against every column gate and break
+high a local feedback gate closes each buffer on its own output, with no
+ladder on it; the snubber on each buffer's output keeps that loop stable at
+every unity crossing, over mismatch samples too (design notes, loop with hiz
+high). The gate drivers interlock the share gate against every column gate and break
 before make, so no timing of the pins can join outp to outn or a buffer to
 a sharing pair.
 
@@ -225,20 +232,20 @@ the misses in `signoff/pending`.
 
 | Row | Limit | Schematic blocks | Where | Extracted | Where |
 |---|---|---|---|---|---|
-| 99.9% settling of both columns from the line start, large panel, plain and share mode | 5.0 us | 2.19 us | ff_cold, share mode | 1.75 us | ss_cold, share mode |
+| 99.9% settling of both columns from the line start, large panel, plain and share mode | 5.0 us | 2.19 us | ff_cold, share mode | 1.74 us | ss_hot, share mode |
 | the same, small panel | 2.0 us | 1.01 us | ss_cold, share mode | 1.10 us | ss_cold, share mode |
-| phase margin through the column and sense gates, both ladders, both modes, and on the local gate with hiz high | 45 deg | 53.9 deg | ff_hot, large mode, small ladder | 62.2 deg | ff_hot, large mode, small ladder |
+| phase margin at every unity crossing, through the column and sense gates with both ladders in both modes, and on the local gate with hiz high | 45 deg | 53.9 deg (first crossing alone) | ff_hot, large mode, small ladder | 61.3 deg (83.2 deg with hiz high, one crossing in every case) | ff_hot, large mode, small ladder |
 | INL of both strings | 0.5 LSB | 0.038 LSB | ff_cold | 0.110 LSB | ff_cold |
 | DNL of both strings | 0.25 LSB | 0.0012 LSB | ff_cold | 0.110 LSB | ff_cold |
 | pin minus selected tap, walked codes and codes 0 and 255 | 0.25 LSB | 0.014 LSB | ff_hot | 0.014 LSB | ff_hot |
-| buffer input within 0.1 LSB, 480 paths on one tap, large panel | 1.0 us | 1.16 us (missed) | ss_cold | 1.45 us (missed) | ss_cold |
-| the same, small panel | 0.3 us | 0.69 us (missed) | ss_cold | 0.88 us (missed) | ss_cold |
-| sigma of the pin error, positive path, codes 0, 128 and 255 (30 samples) | 3.0 mV | 1.48, 1.57, 1.90 mV | ss_hot, ss_cold, ss_hot | 1.31, 1.39, 1.70 mV | ss_hot, ss_cold, ss_hot |
-| the same, negative path | 3.0 mV | 1.63, 2.84, 3.05 mV (code 255 missed) | ff_hot, ss_cold, ff_hot | 1.21, 2.37, 2.58 mV | ff_hot, ss_cold, ff_hot |
-| mean of a column's two polarities against vdd/2, code 128 | 1 mV | 0.15 mV | ff_hot | 0.17 mV | ff_hot |
+| buffer input within 0.1 LSB, 480 paths on one tap, large panel | 1.0 us | 1.16 us (missed) | ss_cold | 1.46 us (missed) | ss_cold |
+| the same, small panel | 0.3 us | 0.69 us (missed) | ss_cold | 0.87 us (missed) | ss_cold |
+| sigma of the pin error, positive path, codes 0, 128 and 255 (30 samples) | 3.0 mV | 1.48, 1.57, 1.90 mV | ss_hot, ss_cold, ss_hot | 1.07, 1.29, 1.69 mV | ff_hot, ss_cold, ff_hot |
+| the same, negative path | 3.0 mV | 1.63, 2.84, 3.05 mV (code 255 missed) | ff_hot, ss_cold, ff_hot | 1.19, 2.42, 2.52 mV | ff_hot, ss_cold, ff_hot |
+| mean of a column's two polarities against vdd/2, code 128 | 1 mV | 0.15 mV | ff_hot | 0.19 mV | ff_hot |
 | supply charge above rest, share over plain mode, white pattern, large panel | 72% | 71.7% | tt only | 71.7% | tt only |
-| the same, small panel | 55% | 54.7% | tt only | 55.4% (missed) | tt only |
-| line-end error, twelve lines of random codes, share mode, large panel | 0.5 LSB | 0.085 LSB | tt only | 0.073 LSB | tt only |
+| the same, small panel | 55% | 54.7% | tt only | 55.05% (missed) | tt only |
+| line-end error, twelve lines of random codes, share mode, large panel | 0.5 LSB | 0.085 LSB | tt only | 0.084 LSB | tt only |
 
 The drawn cells alone, each in its own configuration of kind analog with
 DRC, LVS and extraction (`signoff run signoff/decoder.toml` and `signoff
@@ -251,7 +258,7 @@ SIGNOFF PASS):
 | the same, negative tree | decoder_n | 40 ns | 7.2 ns | ss_hot |
 | INL of both strings alone, extracted with their wires' resistance | gamma_string | 0.5 LSB | 0.110 LSB | ff_cold |
 | on-resistance of the worst column gate, mid-range of its side | polarity_switch | 150 Ohm | 117 Ohm | ss_hot |
-| pin minus reference at code 128 of both sides, both polarities | nipslew_pair | 0.25 LSB | 0.018 LSB | ff_hot |
+| pin minus reference at code 128 of both sides, both polarities | nipslew_pair | 0.25 LSB | 0.023 LSB | ff_hot |
 | walked codes at which a decoder's output is more than 0.5 LSB from its tap | decoder_p, decoder_n | 0 codes | 0 codes | every corner |
 
 ![drawn slice](doc/nipslew_pair_layout.png)
@@ -266,7 +273,7 @@ drawn across each strip, as a column array needs them.
 The buffer input misses its crowd rows although the tap settles in about
 0.2 us: as the buffer ends its slew its input pairs draw their rebalancing
 charge through the decoder path (design notes, buffer input at the end of
-the slew). The small panel's charge ratio misses by 0.4 points on the
+the slew). The small panel's charge ratio misses by 0.05 points on the
 drawn slice; share gates twice as wide meet it with the switch on its
 schematic, and are not drawn yet (design notes, extracted slice). The INL
 and DNL of 0.11 LSB on the drawn strings lie in the
@@ -301,7 +308,9 @@ make test    # pytest, the GDS of every drawn cell, then signoff run on each con
 
 `make schematic`, `make crossings` and `make sweeps` are runs outside CI
 for the design notes: the buffer's schematic at the locked corners, the
-buffer at the cases outside them, and the slice's long runs (every code of
+buffer at the cases outside them (and with no ladder) and each buffer's loop
+in the slice with hiz high at the supply and temperature crossings over
+mismatch samples, and the slice's long runs (every code of
 both paths at the pins, and the twelve-line function run at every corner).
 `make plots` redraws the datasheet's curves from the last `signoff run`, and
 `model/update_params.sh` regenerates the model's committed parameters.
@@ -317,7 +326,7 @@ failed is on the pending list.
 | ip/ | the top cell `nipslew.spice` (includes its blocks, used for LVS), one file for each block, `nipslew_wires.spice` with the estimated wire loads for schematic simulation; the slice's `polarity_switch.spice` (hand-written) and `nipslew_pair.spice`, `gamma_string.spice`, `decoder_p.spice` and `decoder_n.spice`, typed out by `slice_netlists.py` |
 | model/ | the real-number SystemVerilog model (`nipslew.sv`, its testbench and edge meter), the command bench `model` with its characterisation decks, the generated parameters of each locked corner |
 | layout/ | one klayout.db script a drawn cell: `nipslew.py` (the buffer strip), `decoder.py` (both decoder strips), `gamma_string.py`, `polarity_switch.py` and `nipslew_pair.py` (the drawn slice, placing the others); `kit.py` with the kit's layers and device primitives; `picture.py` for the layout PNGs |
-| crossings/ | the configuration of `make crossings`, the once-only runs outside the locked corners |
+| crossings/ | the configurations of `make crossings`, the once-only runs outside the locked corners, of the buffer and of the slice |
 | sweeps/ | the configuration of `make sweeps`, the slice's runs too long for CI |
 | benches/ | ngspice testbenches, the five-section panel ladder and the gamma references; `slice_dac.sp`, `slice_crowd.sp`, `decoder_path.sp` and `nipslew_pair_open.spice` are typed out by `ip/slice_netlists.py`, `slice_function_codes.spice` by `slice_function_codes.py`; `string_inl.sp`, `switch_on.sp` and `pair_pin.sp` judge the drawn cells alone |
 | nipslew/ | Python measurements of settling, slew rate, offset, loop margins, quiescent current, supply rejection, and of the slice's settling, margins, DAC linearity (of the slice and of the drawn strings alone), tap settling, pin deviation, balance and charge |
