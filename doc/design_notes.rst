@@ -1641,3 +1641,17 @@ and 0.62 to 0.87 us. The drawn cells pass DRC and LVS in
   1.85 us at worst, rest current 12.3, 13.6 and 14.9 uA at tt with iref at
   0.9, 1.0 and 1.1 uA.
 
+
+CI time with the snubber
+------------------------
+``.ci/run`` on a clean clone with an empty HOME, eight cores, on the circuit
+of the section above took 4,110 s: pytest 390 passed, then ``signoff run`` of
+``signoff/slice_cells.toml`` 1,342 s, ``signoff/decoder.toml`` 680 s,
+``signoff/nipslew.toml`` 2,247 s, ``signoff/layout.toml`` 32 s and
+``signoff/boost.toml`` 172 s (all SIGNOFF PASS), and ``signoff/slice.toml``
+3,952 s (SIGNOFF OPEN with its three pending rows), with figures equal to
+those of the run before it that the README and datasheet quote. The slice
+took 1,150 s longer than before (2,799 s): with the double injection every
+``slice_loop`` case solves the slice's operating point twice, by source
+stepping each time, and the AC sweeps have five times the points. CI stays
+over the 30 minutes it aims at; this is open.
