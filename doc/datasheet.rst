@@ -104,7 +104,7 @@ Quiescent current, small-panel mode (tt only)      40     \-       33.3     \-  
 Input offset sigma at 0.3 V                        3.0    1.67     1.70     1.78     mV
 Input offset sigma at vdd/2                        3.0    0.81     0.83     0.85     mV
 Input offset sigma at vdd-0.3 V                    3.0    1.26     1.33     1.38     mV
-Phase margin at every unity crossing               45     61.8     67.5     \-       deg
+Phase margin at every crossing, five common modes  45     61.8     67.5     \-       deg
 Open-loop DC gain, five common modes               72     76.7     89.0     \-       dB
 Rest current change across full-swing edges        10     \-       0.37     0.39     %
 Output error 20 us after power-up                  10     \-       0.04     0.13     mV
@@ -124,7 +124,7 @@ Parameter                                          Limit  Schematic  Extracted  
 99.9% settling, small panel, rising                2.0    1.11       1.25       us
 99.9% settling, small panel, falling               2.0    1.24       1.36       us
 Input offset sigma at 0.3 V                        3.0    2.93       1.78       mV
-Phase margin at every unity crossing               45     54.8       61.8       deg
+Phase margin at every crossing, five common modes  45     54.8       61.8       deg
 Open-loop DC gain, five common modes               72     76.2       76.7       dB
 Error late in each line (tail)                     0.05   0.041      0.049      %
 =================================================  =====  =========  =========  =====
