@@ -39,8 +39,8 @@ outputs, pu and pd, drive the gates of a 40 um pMOS (L = 0.8 um) and a
 the bias block, sets the rest current of the drivers. Two Miller capacitors
 with lead resistors close the loop from out to the cascode sources, and an
 RC snubber (3 kOhm, 3 pF) from out to vss keeps the loop stable when out has
-no ladder. The tail
-boost reads one finger of each driver, subtracts a fixed current, limits the
+no ladder and nothing or 1 pF on it (Application notes, load range). The
+tail boost reads one finger of each driver, subtracts a fixed current, limits the
 remainder and mirrors it into the tails and the top folding nodes. The
 floating nMOS devices sit in p-wells of their own, which keeps their
 substrate current inside the floating source.
@@ -86,9 +86,12 @@ with its wiring capacitance. Minimum and maximum are over the corners, typical
 is the tt figure (the worst combination at tt). Offsets are the sigma of 30
 mismatch samples, which moves by up to 40% when the extracted netlist's
 device order changes which random number each device draws: with 100
-samples at tt and seeds 1 and 2 the sigma at 0.3 V reads 2.47 and 2.80 mV. The settling rows are those of the nominal buffer; the
-rows below them give the worst of 30 mismatch samples at each corner, each
-sample settling around its own static output at the final input level.
+samples at tt and seeds 1 and 2 the sigma at 0.3 V reads 2.47 and 2.80 mV.
+The settling rows are those of the nominal buffer. The two rows beneath the
+large-panel ones give the worst of 30 mismatch samples at each corner, large
+mode with the large ladder, each sample settling around its own static output
+at the final input level: every one of the 150 samples of each edge settles
+within 5.0 us. Small-panel settling is not run over mismatch.
 
 =================================================  =====  =======  =======  =======  =====
 Parameter                                          Limit  Minimum  Typical  Maximum  Unit
@@ -300,6 +303,8 @@ Load range
    the input driven through 1 Ohm or 20 kOhm, the loop crosses unity once
    with 81.7 deg at worst over the crossings of ``make crossings`` (extracted
    strip); the output snubber holds it there. A bare capacitance of 10 pF
-   or 100 pF on out, with no series resistance, makes the loop unstable in
-   40 of 44 of those cases, so such a load needs a series resistance like
-   the ladder's first section. Other loads were not simulated.
+   or 100 pF on out, with no series resistance and the input driven
+   through 20 kOhm, makes the loop unstable in 40 of the 44 cases run
+   there (a stiffer source was not run with such a load on the extracted
+   strip). Such a load needs a series resistance like the ladder's first
+   section. Other loads were not simulated.

@@ -354,3 +354,11 @@ Later findings
      - serious
      - 3 kOhm, 3 pF snubber on out.
      - Rows ``slice_loop`` and ``slice_loop_hiz_samples`` (``make crossings``).
+   * - M3
+     - A bare pin (no ladder, 1 pF) driven from 1 Ohm was unstable; a
+       bare 10 or 100 pF still is in 40 of 44 cases.
+     - serious
+     - The M2 snubber; the datasheet's load range asks for a series
+       resistance.
+     - Rows ``phase_margin_no_ladder`` and ``phase_margin_bare_cap``
+       (``make crossings``, the latter a recorded miss).

@@ -95,13 +95,14 @@ extracted buffer: large-panel settling within 3.5 us is met (1.46 and
 sigmas move by up to 40% when a device is added, because the extracted
 netlist's order sets which random number each device draws: with 100
 samples at tt and seeds 1 and 2 the sigma at 0.3 V reads 2.47 and 2.80 mV
-(design notes, loop with hiz high). Every one of the
-30 mismatch samples at every corner settles within 5.0 us in large mode
-with the large ladder, each against its own static output, so that its
-offset counts only in the offset rows (design notes, settling over
-mismatch). The tail row has the least margin (design notes, output tail
-after a rising edge). The boost remainder probes devices by
-name and runs on the schematic alone (`signoff/boost.toml`). What is not
+(design notes, loop with hiz high). The settling rows are those of the
+nominal buffer. Over mismatch, every one of the 30 samples at every corner
+settles within 5.0 us in large mode with the large ladder (the two sample
+rows), each against its own static output, so that its offset counts only
+in the offset rows (design notes, settling over mismatch); small-panel
+settling is not run over mismatch. The tail row has the least margin
+(design notes, output tail after a rising edge). The boost remainder probes
+devices by name and runs on the schematic alone (`signoff/boost.toml`). What is not
 built or not met yet is listed in `signoff/pending`, which CI prints.
 `doc/design_notes.rst` keeps the failures met on the way, the attempts on
 the rows still missed, and the crossings.
@@ -182,10 +183,12 @@ Each buffer closes its loop at the column it drives, through a sense gate
 beside its column gate, so the column gate's resistance is inside the loop
 and the ladder current through it leaves no error at the pin. While hiz is
 high a local feedback gate closes each buffer on its own output, with no
-ladder on it; the snubber on each buffer's output keeps that loop stable at
-every unity crossing, over mismatch samples too (design notes, loop with hiz
-high). The gate drivers interlock the share gate against every column gate and break
-before make, so no timing of the pins can join outp to outn or a buffer to
+ladder on it; the snubber on each buffer's output keeps that loop at one
+unity crossing with at least 82.6 deg of margin, at the locked corners, at
+the four supply and temperature crossings of `make crossings` and over 30
+mismatch samples at ss, 5.5 V and -30 C, extracted (design notes, loop with
+hiz high). The gate drivers interlock the share gate against every column
+gate and break before make, so no timing of the pins can join outp to outn or a buffer to
 a sharing pair.
 
 | Pin | Direction | Function |
