@@ -1655,3 +1655,10 @@ took 1,150 s longer than before (2,799 s): with the double injection every
 ``slice_loop`` case solves the slice's operating point twice, by source
 stepping each time, and the AC sweeps have five times the points. CI stays
 over the 30 minutes it aims at; this is open.
+
+The next clean-clone run, on the same circuit with changes to the documents
+alone, took 3,624 s: ``signoff/slice_cells.toml`` 975 s,
+``signoff/decoder.toml`` 603 s, ``signoff/boost.toml`` 184 s,
+``signoff/layout.toml`` 29 s, ``signoff/nipslew.toml`` 1,842 s and
+``signoff/slice.toml`` 3,496 s, with the same verdicts and figures. The
+spread between the two runs is the machine's, not the circuit's.
