@@ -32,12 +32,10 @@ xccb fd czb sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * snubber on out, 3 kOhm and 3 pF: with no ladder on out (hiz in the
 * slice, or a bare pin) the drivers, the Miller capacitors above and the
-* cascodes closed an inner loop through pu and pd that peaked above unity
-* near 45 MHz. Above 18 MHz the snubber holds out at 3 kOhm, which damps it;
-* a ladder's first section swamps it, so it leaves the margin and settling
-* with a ladder as they were. Local Miller capacitors of 0.1 pF across the
-* drivers damped it too, but slowed the large-mode falls near the low rail
-* past the tail row
+* cascodes close an inner loop through pu and pd that peaks near 45 MHz.
+* Above 18 MHz the snubber holds out at 3 kOhm, which keeps that peak under
+* unity with nothing or 1 pF on out; a ladder's first section swamps it, so
+* with a ladder it barely moves the margin or the settling
 xrsn out sn vss sky130_fd_pr__res_high_po_0p69 l=5.3
 xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=24 l=62
 

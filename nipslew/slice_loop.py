@@ -13,7 +13,7 @@ MIN_GAIN_DB = 60.0
 
 
 def measure(options, folder):
-    states = {high: STATES[high] for high in options.states}
+    states = {high: state for high, state in STATES.items() if state in options.states}
     results = []
     for code in options.codes:
         for high, state in states.items():
@@ -23,19 +23,17 @@ def measure(options, folder):
                 if loop.gain < MIN_GAIN_DB:
                     raise DataError(f"{table.filename}: loop gain {loop.gain:.1f} dB at the lowest frequency, "
                                     f"at least {MIN_GAIN_DB:g} expected (false operating point?)")
-                results.append((code, state, buffer, loop))
+                results.append(({"code": code, "state": state, "buffer": buffer}, loop))
 
-    def worst(keep):
-        return min(loop.margin for code, state, buffer, loop in results if keep(code, state, buffer))
+    def worst(**case):
+        return min(loop.margin for where, loop in results
+                   if all(where[key] == value for key, value in case.items()))
 
-    figures = [("pm_deg", worst(lambda *_: True))]
-    figures += [(f"pm_{state}_deg", worst(lambda code, kept, buffer, state=state: kept == state))
-                for state in states.values()]
-    figures += [(f"pm_{buffer}_deg", worst(lambda code, state, kept, buffer=buffer: kept == buffer))
-                for buffer in BUFFERS]
-    figures += [(f"pm_code{code}_deg", worst(lambda kept, state, buffer, code=code: kept == code))
-                for code in options.codes]
-    loops = [result[3] for result in results]
+    figures = [("pm_deg", worst())]
+    figures += [(f"pm_{state}_deg", worst(state=state)) for state in states.values()]
+    figures += [(f"pm_{buffer}_deg", worst(buffer=buffer)) for buffer in BUFFERS]
+    figures += [(f"pm_code{code}_deg", worst(code=code)) for code in options.codes]
+    loops = [loop for _, loop in results]
     figures.append(("gain_db", min(loop.gain for loop in loops)))
     figures.append(("ugf_hz", min(loop.crossover for loop in loops)))
     figures.append(("crossings", max(loop.crossings for loop in loops)))
@@ -50,18 +48,11 @@ def code(text):
     return value
 
 
-def state(text):
-    for high, name in STATES.items():
-        if text == name:
-            return high
-    raise ValueError(text)
-
-
 def main(argv=None):
     arguments = parser(PROGRAM)
     arguments.add_argument("--codes", type=code, nargs="+", required=True,
                            help="codes of the deck's cases, both sides alike")
-    arguments.add_argument("--states", type=state, nargs="+", default=list(STATES),
+    arguments.add_argument("--states", choices=STATES.values(), nargs="+", default=list(STATES.values()),
                            help="states of the deck's cases: drive (hiz low), hiz (hiz high)")
     return run(PROGRAM, arguments, measure, argv)
 
