@@ -40,6 +40,16 @@ STEP_START = 100e-9
 STEP_RAMP = 10e-9
 LARGEST_MARGIN = 89.0
 SIMULATORS = ("verilator", "icarus")
+# alternating full-swing lines from rest at 0.2 V, the transistors in
+# decks/lines.sp and the model in tb_lines.sv: the first edge rises after a
+# rest that settles the model from its start at vdd-0.2 V
+LINES_FIRST = 8e-6
+LINE = 7.4e-6
+LINES_EDGES = 4
+LINES_RAMP = 20e-9
+LINES_SAMPLE = 5e-9
+LINES_TAIL = 2.5e-6
+BOTTOM = 0.2
 FIGURES = ("large_rise_us", "large_fall_us", "small_rise_us", "small_fall_us", "slew_rise_vus",
            "slew_fall_vus", "small_slew_rise_vus", "small_slew_fall_vus")
 # a parameter that may be zero is compared on the scale of another
@@ -496,6 +506,67 @@ def simulate_model(simulator, folder, include, points, result):
     return figures(text, FIGURES)
 
 
+def lines_pwl():
+    """Points of the lines deck's source, levels as the deck's parameters."""
+    points, level = ["0 {bottom}"], "{bottom}"
+    for k in range(LINES_EDGES):
+        start = LINES_FIRST + k * LINE
+        target = "{top}" if k % 2 == 0 else "{bottom}"
+        points += [f"{start:.9g} {level}", f"{start + LINES_RAMP:.9g} {target}"]
+        level = target
+    return " ".join(points)
+
+
+def lines_end():
+    return LINES_FIRST + LINES_EDGES * LINE
+
+
+def lines_settling(folder, filename, statics):
+    """Each edge's 99.9% settling around the static output at its final level (us), first edge first."""
+    data = read(str(folder), filename, ["time", "v(dac)", "v(out)"])
+    data.cover(LINES_FIRST - 0.5 * LINE, lines_end())
+    result = []
+    for k in range(LINES_EDGES):
+        start = LINES_FIRST + k * LINE
+        before, final = (data.at(data["v(dac)"], start + offset * LINE) for offset in (-0.5, 0.5))
+        if (final > before) != (k % 2 == 0) or abs(final - before) < 1.0:
+            raise BenchError(f"{filename}: edge {k + 1} is not the full-swing {'rise' if k % 2 == 0 else 'fall'}")
+        static = statics["top" if final > before else "bottom"]
+        _, _, _, _, own = settle.edge(data, start, start + LINE, before, final, LINES_TAIL, static)
+        result.append(own * 1e6)
+    return result
+
+
+def transistor_statics(folder):
+    result = {}
+    for level in ("bottom", "top"):
+        data = table(folder / f"lines_{level}.dat", ["v(dac)", "v(out)"])
+        result[level] = float(data["v(out)"][0])
+    if not result["bottom"] < BOTTOM + 0.1 < result["top"]:
+        raise BenchError("the lines deck's static outputs are not at the two levels")
+    return result
+
+
+def simulate_lines(simulator, folder, include):
+    """The model over the lines: each edge's settling and its static outputs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(MODEL / name) for name in ("nipslew.sv", "tb_lines.sv")]
+    plusargs = [f"+first={round(LINES_FIRST * 1e9)}", f"+line={round(LINE * 1e9)}", f"+edges={LINES_EDGES}",
+                f"+ramp={round(LINES_RAMP * 1e9)}", f"+sample={round(LINES_SAMPLE * 1e9)}", "+wave=lines.dat"]
+    if simulator == "verilator":
+        run(["verilator", "--binary", "--timing", "-O3", "-j", "1", "--top-module", "tb_lines",
+             "-Mdir", str(folder / "obj"), f"-I{include}", "-o", "tb_lines", *sources],
+            folder, "compile_lines.log", "verilator")
+        text = run([str(folder / "obj" / "tb_lines"), *plusargs], folder, "lines.log", "the Verilator lines")
+    else:
+        run(["iverilog", "-g2012", f"-I{include}", "-s", "tb_lines", "-o", str(folder / "tb_lines.vvp"), *sources],
+            folder, "compile_lines.log", "iverilog")
+        text = run(["vvp", "-n", str(folder / "tb_lines.vvp"), *plusargs], folder, "lines.log", "the Icarus lines")
+    statics = figures(text, ("bottom_static_v", "top_static_v"))
+    return lines_settling(folder, "lines.dat", {"bottom": statics["bottom_static_v"],
+                                                "top": statics["top_static_v"]})
+
+
 def relative_difference(first, second):
     worst = 0.0
     for name in first:
@@ -563,6 +634,11 @@ def main():
                                   "ROOT": ROOT, "SMALL_MODE": 0, "SMALL_LOAD": 0}, ["settle.dat"])
         options = types.SimpleNamespace(first_edge=6e-6, line=7.4e-6, rest=0.0, tail_after=2.5e-6, own_level=False)
         transistor = dict(settle.measure(options, str(work)))
+        work = folder / "lines"
+        spice("lines.sp", work, {"HEADER": setting["SIGNOFF_HEADER"], "NETLIST": setting["SIGNOFF_NETLIST"],
+                                 "ROOT": ROOT, "PWL": lines_pwl(), "STOP": f"{lines_end():.9g}"},
+              ["lines_top.dat"])
+        transistor_lines = lines_settling(work, "lines.dat", transistor_statics(work))
 
         # parameters against the committed ones
         include = folder / "include"
@@ -579,6 +655,8 @@ def main():
         for simulator in SIMULATORS:
             results[simulator] = simulate_model(simulator, folder / simulator, include, point_file,
                                                 folder / simulator / "slew.txt")
+            edges = simulate_lines(simulator, folder / simulator, include)
+            results[simulator].update({f"lines_edge{k + 1}_us": number for k, number in enumerate(edges)})
         model = results["verilator"]
         disagreement = relative_difference(results["verilator"], results["icarus"])
 
@@ -600,6 +678,9 @@ def main():
 
         errors = [abs(model[f"large_{edge}_us"] - transistor[f"{edge}_us"]) / transistor[f"{edge}_us"]
                   for edge in ("rise", "fall")]
+        line_errors = [abs(model[f"lines_edge{k + 1}_us"] - number) / number
+                       for k, number in enumerate(transistor_lines)]
+        worst_line = int(np.argmax(line_errors))
         print(f"{PROGRAM}: {time.monotonic() - began:.0f} s; largest parameter change in {where or 'none'}",
               file=sys.stderr)
     except (BenchError, DataError) as error:
@@ -612,6 +693,9 @@ def main():
     report = [("error_pct", 100 * max(errors))]
     report += [(name, model[name]) for name in FIGURES]
     report += [("transistor_rise_us", transistor["rise_us"]), ("transistor_fall_us", transistor["fall_us"]),
+               ("lines_error_pct", 100 * line_errors[worst_line]), ("lines_worst_edge", worst_line + 1),
+               ("lines_model_us", model[f"lines_edge{worst_line + 1}_us"]),
+               ("lines_transistor_us", transistor_lines[worst_line]),
                ("param_change_pct", change), ("sim_diff_pct", disagreement)]
     for name, number in report:
         print(f"{name} = {number:.6g}")

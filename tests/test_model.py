@@ -263,6 +263,59 @@ def test_missing_netlist_fails(monkeypatch, tmp_path):
         bench.environment()
 
 
+def test_lines_source_alternates_from_the_bottom():
+    points = bench.lines_pwl().split()
+    times, levels = [float(time) for time in points[0::2]], points[1::2]
+    assert len(times) == 2 * bench.LINES_EDGES + 1
+    assert times == sorted(times) and times[0] == 0
+    assert levels[:3] == ["{bottom}", "{bottom}", "{top}"]
+    assert levels[-1] == ("{bottom}" if bench.LINES_EDGES % 2 == 0 else "{top}")
+    assert times[-1] == pytest.approx(bench.LINES_FIRST + (bench.LINES_EDGES - 1) * bench.LINE + bench.LINES_RAMP)
+
+
+def lines_file(path, tau, offset=0.0, rising_first=True):
+    """Alternating edges that settle with time constant tau onto the level plus offset."""
+    step = 1e-9
+    scale = np.arange(0, bench.lines_end() + step / 2, step)
+    source = np.full_like(scale, 0.2)
+    output = np.full_like(scale, 0.2 + offset)
+    for k in range(bench.LINES_EDGES):
+        start = bench.LINES_FIRST + k * bench.LINE
+        up = (k % 2 == 0) == rising_first
+        target = 4.8 if up else 0.2
+        after = scale >= start
+        source[after] = target
+        shape = np.exp(-(scale[after] - start) / tau)
+        output[after] = target + offset + (output[np.argmax(after) - 1] - target - offset) * shape
+    with open(path, "w") as handle:
+        handle.write("time v(dac) v(out)\n")
+        for row in zip(scale, source, output):
+            handle.write(" ".join(f"{number:.9e}" for number in row) + "\n")
+
+
+def test_lines_settling_of_known_edges(tmp_path):
+    lines_file(tmp_path / "lines.dat", 0.2e-6, offset=1e-3)
+    found = bench.lines_settling(tmp_path, "lines.dat", {"bottom": 0.201, "top": 4.801})
+    assert len(found) == bench.LINES_EDGES
+    # each edge from about 4.6 V off, within 0.1% of the step of its own level
+    for number in found:
+        assert number == pytest.approx(0.2 * np.log(1000), rel=2e-3)
+
+
+def test_lines_settling_needs_a_rise_first(tmp_path):
+    lines_file(tmp_path / "lines.dat", 0.2e-6, rising_first=False)
+    with pytest.raises(bench.BenchError, match="edge 1"):
+        bench.lines_settling(tmp_path, "lines.dat", {"bottom": 0.2, "top": 4.8})
+
+
+def test_lines_settling_of_a_short_waveform_fails(tmp_path):
+    lines_file(tmp_path / "full.dat", 0.2e-6)
+    text = (tmp_path / "full.dat").read_text().splitlines()
+    (tmp_path / "lines.dat").write_text("\n".join(text[: len(text) // 2]) + "\n")
+    with pytest.raises(bench.DataError, match="truncated"):
+        bench.lines_settling(tmp_path, "lines.dat", {"bottom": 0.2, "top": 4.8})
+
+
 def test_bench_without_signoff_exits_nonzero():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
