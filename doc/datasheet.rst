@@ -241,36 +241,43 @@ Real-number model
 module, for chip simulation in Verilator or Icarus. The buffer drives a
 current into the first section, so the ladder loads it back. The model
 covers the output stage's class-AB law clipped at the peak currents, the
-boost with the lag of its mirror node, the slew current against input difference, a two-pole loop, the
-drivers' gate charge, the tail node's charge and the input offset (nominal
-plus one seeded draw from the measured sigma). The parameters of every
-locked corner are in ``model/params``; ``model/README.md`` gives the
-equations. Against the transistors (extracted, large mode, large ladder)
-its large-panel settling differs by 13.2% at tt, the row the specification
-sets, and by 16.6 to 23.9% at the other corners (``model`` bench of
-``model/update_params.sh``, on the extracted buffer strip; model figures
-below).
+boost through its mirror node (the node's own current, capacitance and
+copies against its voltage, and what the sense devices pull from it against
+output current and output level), the slew current against input
+difference, a two-pole loop, the drivers' gate charge, the charge of the
+tail node that follows the output and the input offset (nominal plus one
+seeded draw from the measured sigma). The mirror node carries its state
+from one line to the next, as the transistors' does: after a line at the
+top the ladder's slow tail still holds it part of the way on. The
+parameters of every locked corner are in ``model/params``;
+``model/README.md`` gives the equations. Against the transistors
+(extracted, large mode, large ladder) its large-panel settling differs by
+12.9% at tt, the row the specification sets, and by 8.2 to 22.9% at the
+other corners. Over four alternating full-swing lines from rest at 0.2 V,
+each edge against its own static output, the worst edge differs by 12.0%
+at tt (project row ``model_lines``) and by 7.4 to 22.6% at the other
+corners (``model`` bench of ``model/update_params.sh``, on the extracted
+buffer strip; model figures below).
 
-=========  ==========  ==========  ==========  ==========  ==========
-Corner     large rise  large fall  small rise  small fall  error
-=========  ==========  ==========  ==========  ==========  ==========
-tt         1.18 us     1.74 us     0.98 us     1.49 us     13.2%
-ss_cold    1.30 us     2.10 us     0.97 us     1.48 us     23.9%
-ss_hot     1.21 us     1.73 us     1.16 us     1.68 us     16.9%
-ff_cold    1.10 us     1.69 us     0.75 us     1.17 us     21.6%
-ff_hot     1.05 us     1.47 us     1.00 us     1.49 us     16.6%
-=========  ==========  ==========  ==========  ==========  ==========
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner     large rise  large fall  small rise  small fall  error       lines
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+tt         1.12 us     1.62 us     1.17 us     1.46 us     12.9%       12.0%
+ss_cold    1.24 us     1.87 us     1.23 us     1.34 us     10.4%       11.8%
+ss_hot     1.21 us     1.74 us     1.32 us     1.68 us     16.7%       16.2%
+ff_cold    0.97 us     1.42 us     0.95 us     1.21 us     8.2%        7.4%
+ff_hot     0.97 us     1.40 us     1.11 us     1.44 us     22.9%       22.6%
+=========  ==========  ==========  ==========  ==========  ==========  ==========
 
-The model leaves out the fast start of each edge, when the tail node jumps
-with the input, and the overshoot at the end of the large rising edge,
-where the pMOS driver leaves triode near vdd-0.2 V. At tt it settles the
-large-panel rise 8% earlier and the fall 13% later than the transistors
-(1.28 and 1.54 us); the bench compares large mode alone. The boost's lag
-is one time constant a side, read from a full step of a driver gate
-(about 60 ns), while the mirror node of the transistors first has to turn
-its copies on and then follows more quickly. The offset
-sigma comes from eight mismatch samples. Noise, the supply, the reference
-current and the mode pin's transitions are not modelled.
+The model leaves out the fast start of each edge, when the tail node that
+follows the input jumps with it, and the overshoot at the end of the large
+edges. It starts each edge more slowly than the transistors and then slews
+faster on a rise (8.3 against 5.9 V/us at tt): it settles the large-panel
+rise 12.9% earlier and the fall 5.3% later than the transistors (1.28 and
+1.54 us), and at ff_hot both edges 15 to 23% earlier. The bench compares
+large mode alone. The offset sigma comes from eight mismatch samples.
+Noise, the supply, the reference current and the mode pin's transitions are
+not modelled.
 
 Application notes
 -----------------

@@ -1642,6 +1642,80 @@ and 0.62 to 0.87 us. The drawn cells pass DRC and LVS in
   0.9, 1.0 and 1.1 uA.
 
 
+Model over alternating lines
+----------------------------
+The model bench compared the model with the transistors on the settle
+bench's two edges alone: a fall after 6 us of rest at the top, then a rise.
+A source driver's falls follow a line at the top. The project row
+``model_lines`` now compares the model's large-panel settling with the
+extracted strip's over four alternating full-swing lines of 7.4 us from
+rest at 0.2 V (20 ns edges through 20 kOhm, ``model/decks/lines.sp`` and
+``model/tb_lines.sv``), each edge around its own static output, and holds
+the worst edge to 15% at tt. On the model as it was it read 17.38%
+(``signoff sim signoff/nipslew.toml model --corner tt``): the fall after the
+first line took 1.717 us in the model and 1.463 us on the transistors, and
+the settle bench's fall from rest 1.742 against 1.539 us.
+
+Cause: the model's boost followed the present output current through one
+lag fitted to a gate step from rest, with no threshold, and kept no state
+from one line to the next. The transistors' boost is the current of the
+mirror node rd's copies. At rest rd sits at 4.87 V, about 0.9 V above where
+its copies conduct; at the end of a line at the top the ladder's slow tail
+(4.2 uA) through the pMOS driver near triode still holds it at 4.23 V, and
+the next fall settles sooner than one from rest (1.463 against 1.528 us).
+
+The model now carries rd as a state: ``C(rd) d(rd)/dt = I_own(rd) +
+pull(out, i_out)``, the boost being the copies' current ``B(rd)``.
+``model/decks/boost.sp`` reads the tables from the boost cell: rd's own
+current, the boost and rd's capacitance against rd with both gates at rest,
+and, with rd held 0.7 V below vdd, what the sense devices pull against
+output current at nine output levels. Driven by the transistors' own output
+current and level through six lines at tt, this rd follows the extracted
+strip's within 0.09 V for 90% of the time, and 0.45 V at worst, low by
+about 0.35 V where a rise follows a line at the bottom; a 1.2 V gate step
+turns the boost on in 53 to 55 ns against the cell's 58 ns. Runs at tt on the way, each ``signoff sim``
+of the bench or the model in Verilator on its parameters against the same
+transistor runs:
+
+1. The mirror node alone, with the slew tables per ampere of the boost that
+   it gives at each held point's output current, was 44 to 51% slow: the
+   old lag's boost at every small current had stood in for the fast start
+   of each edge, which the model leaves out.
+2. With the charge of the tail that follows the input added (both tails'
+   terms at every instant) it read 9.8% over the lines and 8.8% and 5.5%
+   on the settle edges. It was not kept: the held decks' boost follows the
+   held gate alone (5.6 to 6.5 uA, read from rd in ``held.sp``), while the
+   tables had been scaled by 0.6 to 12.0 uA estimated from the held output
+   current.
+3. With the tables scaled by the boost of the held gate (0.5 V of drive) it
+   was 29 to 47% fast with that tail charge, and without it the rises were
+   within 4.3% and the falls 16.2 to 20.0% slow (``model_agreement`` would
+   read 20.0%). Scaling the tail charge to what the extracted buffer gives
+   the held folding nodes for a 20 ns input step (+1.2 to 1.7 pC against
+   the model's 2.4 pC on a rise, -2.0 against -2.3 pC on a fall) left it 27
+   to 36% fast, and the tail current through a lag of 50 to 400 ns moved it
+   from 44% fast to 19% slow: the first 0.3 us of each edge decides.
+4. Kept: without the input's tail charge, the tail that follows the output
+   takes the charge per volt that a steered output gives the held folding
+   nodes beyond the Miller capacitance (``held.sp``, 1 V of AC on the output
+   held at vdd/2 with the input at 0.2 V or vdd-0.2 V): 2.87 and 2.93 pF
+   against 2.66 pF, 0.27 and 0.26 pF per volt of tail at tt where the tails'
+   own capacitance at rest read 0.83 and 0.62 pF, since it counted the gate
+   capacitance of the input devices that move with the tail. At tt
+   ``model_agreement`` reads 12.9% (rise 1.12 against 1.28 us, fall 1.62
+   against 1.54 us) and ``model_lines`` 12.0% (edges -8.2, +1.2, -12.0 and
+   +1.3%).
+
+``model/update_params.sh`` regenerated all five corners. It first stopped at
+ff_hot: the two pull sweeps' first points, both at the gates' rest, differ
+there by 0.5 nA of 1.3 mA, the solver's precision, so the bench now checks
+them against 1e-5 of the sweeps' range. At the other corners, which the rows
+do not judge, the model's large-panel settling differs by 8.2 to 22.9%
+(ff_hot, both edges early) and the lines by 7.4 to 22.6%; before, the
+settle edges differed by 16.6 to 23.9%. The model's own settling meets the
+``model_*`` rows at every corner (1.87 us large, ss_cold fall; 1.68 us
+small, ss_hot fall).
+
 CI time with the snubber
 ------------------------
 ``.ci/run`` on a clean clone with an empty HOME, eight cores, on the circuit

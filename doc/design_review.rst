@@ -277,13 +277,11 @@ schematics with estimated wire loads, at the five locked corners.
      - The model's boost threshold is fitted as zero at seven of ten corner
        and mode files.
      - minor
-     - The fit now runs over the output currents of a full-swing edge (up
-       to 3 mA) with its threshold on a 1.5 uA grid. The threshold still
-       fits as zero in 18 of 20 fits, since the transistors' boost is
-       concave and one clamp fits it best without one; a model of that
-       shape waits for the slice model.
-     - ``model_agreement`` (12.1% at tt) and ``model_param_change`` in
-       ``signoff/nipslew.toml``; pending row ``slice_model``.
+     - No threshold is fitted: the boost is the mirror node's, from tables
+       of rd's own current, capacitance and copies and of the sense
+       devices' pull against output current, read from the boost cell.
+     - ``model_agreement`` (12.9% at tt), ``model_lines`` and
+       ``model_param_change`` in ``signoff/nipslew.toml``.
    * - S1
      - With the column gate outside the loop, the ladder current across it
        puts 15 to 19 mV at the pin at ss_hot.
@@ -362,3 +360,9 @@ Later findings
        resistance.
      - Rows ``phase_margin_no_ladder`` and ``phase_margin_bare_cap``
        (``make crossings``, the latter a recorded miss).
+   * - M4
+     - The model's falls after a line at the top settled 17.4% slower than
+       the transistors' at tt.
+     - serious
+     - The boost as its mirror node, which keeps its state across lines.
+     - Row ``model_lines`` (12.0% at tt).

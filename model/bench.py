@@ -26,24 +26,36 @@ LEVELS = ("bottom", "mid", "top")
 TAIL_LEVELS = 11
 GATE_STEPS = 7
 DRIVE = 0.5
-# the boost is fitted over the output currents of a full-swing edge into the
-# large ladder: up to vdd over one section's 1.7 kOhm, about 3 mA
-BOOST_RANGE = 3e-3
+# the boost's mirror node rd: swept from 1.8 V below vdd to 20 mV below it,
+# resampled on MIRROR_POINTS, its capacitance read every 0.1 V; the pulls
+# are read with rd held 0.7 V below vdd, where the copies are off and the
+# subtraction devices saturated
+MIRROR_SPAN = 1.8
+MIRROR_TOP = 0.02
+MIRROR_POINTS = 61
+MIRROR_AC_STEP = 0.1
+MIRROR_HOLD = 0.7
+# what the sense devices pull, on output currents spaced evenly in
+# asinh(i / PULL_SCALE) up to a full-swing edge into the large ladder's
+# first 1.7 kOhm section, about 3 mA, at output levels this far from either
+# rail and at vdd/2: the driver that carries the current leaves saturation
+# within a few tenths of a volt of its rail
+PULL_EDGES = (0.2, 0.4, 0.7, 1.2)
+PULL_POINTS = 61
+PULL_SCALE = 20e-6
+PULL_REACH = 3e-3
 SLEW_POINTS = 81
 SLEW_SCALE = 0.02
 SLOPE_WINDOW = 0.015
 OFFSET_SAMPLES = 8
 DRAW_SEED = 1
 LEAST_BOOST = 0.2e-6
-# boost.sp steps a driver gate at STEP_START in STEP_RAMP
-STEP_START = 100e-9
-STEP_RAMP = 10e-9
 LARGEST_MARGIN = 89.0
 SIMULATORS = ("verilator", "icarus")
 # alternating full-swing lines from rest at 0.2 V, the transistors in
 # decks/lines.sp and the model in tb_lines.sv: the first edge rises after a
 # rest that settles the model from its start at vdd-0.2 V
-LINES_FIRST = 8e-6
+LINES_FIRST = 12e-6
 LINE = 7.4e-6
 LINES_EDGES = 4
 LINES_RAMP = 20e-9
@@ -53,8 +65,7 @@ BOTTOM = 0.2
 FIGURES = ("large_rise_us", "large_fall_us", "small_rise_us", "small_fall_us", "slew_rise_vus",
            "slew_fall_vus", "small_slew_rise_vus", "small_slew_fall_vus")
 # a parameter that may be zero is compared on the scale of another
-SCALES = {"offset_nominal": "offset_sigma", "boost_source_sub": "boost_source_limit",
-          "boost_sink_sub": "boost_sink_limit"}
+SCALES = {"offset_nominal": "offset_sigma"}
 
 
 class BenchError(Exception):
@@ -173,58 +184,94 @@ def mismatch_header(header, seed):
 
 # parameters
 
-def boost_fit(current, boost):
-    """k, I_sub and I_lim of clamp(k I - I_sub, 0, I_lim) by least squares."""
-    inside = (current >= 0) & (current <= BOOST_RANGE)
-    current, boost = current[inside], boost[inside]
-    if current.size < 10 or boost.max() < LEAST_BOOST:
-        raise BenchError("the boost sweep holds no boost within the fitted range")
-    best = None
-    # the threshold on a grid of 1.5 uA, finer than the knee near 0.7 times
-    # the sense rest current, and the limit's knee on a grid of 10 uA
-    for start in np.linspace(0, 0.1 * BOOST_RANGE, 201):
-        stops = np.linspace(start + 0.05 * BOOST_RANGE, 2 * BOOST_RANGE, 586)
-        shapes = np.clip(current[None, :] - start, 0, (stops - start)[:, None])
-        norms = np.einsum("ij,ij->i", shapes, shapes)
-        usable = norms > 0
-        if not usable.any():
-            continue
-        shapes, stops, norms = shapes[usable], stops[usable], norms[usable]
-        gains = shapes @ boost / norms
-        residuals = np.sum((gains[:, None] * shapes - boost[None, :]) ** 2, axis=1)
-        k = int(np.argmin(residuals))
-        if best is None or residuals[k] < best[0]:
-            best = (residuals[k], gains[k], gains[k] * start, gains[k] * (stops[k] - start))
-    return best[1:]
+def mirror_tables(folder, vdd):
+    """rd's own current, the boost and rd's capacitance on a grid of rd, and rd at rest."""
+    data = table(folder / "node.dat", ["v(xboost.rd)", "i(vrd)", "i(vtp)"])
+    level, own, boost = data["v(xboost.rd)"], data["i(vrd)"], data["i(vtp)"]
+    if np.any(np.diff(level) <= 0):
+        raise BenchError("node.dat: rd does not rise through the sweep")
+    grid = np.linspace(vdd - MIRROR_SPAN, vdd - MIRROR_TOP, MIRROR_POINTS)
+    if level[0] > grid[0] + 1e-6 or level[-1] < grid[-1] - 1e-6:
+        raise BenchError("node.dat: the sweep does not cover the grid of rd")
+    own, boost = np.interp(grid, level, own), np.interp(grid, level, boost)
+    if boost.max() < LEAST_BOOST:
+        raise BenchError("node.dat: rd's sweep holds no boost")
+    # rest: where rd's own current, falling with rd, crosses zero
+    below = np.flatnonzero((own[:-1] > 0) & (own[1:] <= 0))
+    if below.size != 1:
+        raise BenchError("node.dat: rd's own current does not cross zero once")
+    k = int(below[0])
+    rest = float(grid[k] + own[k] * (grid[k + 1] - grid[k]) / (own[k] - own[k + 1]))
+    count = int(math.floor((MIRROR_SPAN - MIRROR_TOP) / MIRROR_AC_STEP + 1e-6)) + 1
+    ac_levels = vdd - MIRROR_SPAN + MIRROR_AC_STEP * np.arange(count)
+    capacitance = np.array([value(folder / f"node_ac_{k}.dat", "capacitance") for k in range(count)])
+    if np.any(capacitance <= 0):
+        raise BenchError("node_ac: rd's capacitance is not positive")
+    return {"mirror_low": float(grid[0]), "mirror_high": float(grid[-1]), "mirror_rest": rest,
+            "mirror_current": list(own), "mirror_boost": list(boost),
+            "mirror_capacitance": list(np.interp(grid, ac_levels, capacitance))}
 
 
-def boost_at(current, fit):
-    (source_gain, source_sub, source_limit), (sink_gain, sink_sub, sink_limit) = fit
-    current = np.asarray(current, dtype=float)
-    return (np.clip(source_gain * current - source_sub, 0, source_limit)
-            + np.clip(-sink_gain * current - sink_sub, 0, sink_limit))
+def pull_levels(vdd):
+    return [*PULL_EDGES, vdd / 2, *(vdd - edge for edge in reversed(PULL_EDGES))]
 
 
-def boost_lag(path):
-    """Time constant of the boost after a gate step: from the middle of the ramp to 1 - 1/e of the final boost."""
-    data = table(path, ["time", "i(vtp)"])
-    time, boost = data["time"], data["i(vtp)"]
-    late = time >= time[-1] - 0.1 * (time[-1] - STEP_START)
-    final = float(np.mean(boost[late]))
-    if final < LEAST_BOOST:
-        raise BenchError(f"{path.name}: the step holds no boost")
-    if np.ptp(boost[late]) > 0.005 * final:
-        raise BenchError(f"{path.name}: the boost has not settled by the end of the step")
-    level = (1 - math.exp(-1)) * final
-    if np.interp(STEP_START, time, boost) >= level:
-        raise BenchError(f"{path.name}: the boost leads its gate step")
-    index = int(np.flatnonzero((time > STEP_START) & (boost >= level))[0])
-    fraction = (level - boost[index - 1]) / (boost[index] - boost[index - 1])
-    crossing = time[index - 1] + fraction * (time[index] - time[index - 1])
-    lag = float(crossing - STEP_START - STEP_RAMP / 2)
-    if lag <= 0:
-        raise BenchError(f"{path.name}: the boost leads its gate step")
-    return lag
+def pull_grid():
+    reach = math.asinh(PULL_REACH / PULL_SCALE)
+    return PULL_SCALE * np.sinh(np.linspace(-reach, reach, PULL_POINTS))
+
+
+def pull_rows(folder, vdd):
+    """The change of the current into rd against output current, both gates at rest for zero, at each level."""
+    result = []
+    for index, level in enumerate(pull_levels(vdd)):
+        sides = [table(folder / f"pull_{side}_{index}.dat", ["i(vout)", "i(vrd)"]) for side in ("sink", "source")]
+        sink, source = ((data["i(vout)"], data["i(vrd)"]) for data in sides)
+        # both sweeps start from the gates at rest, equal to the solver's precision
+        spread = max(np.ptp(sink[0]), np.ptp(source[0])), max(np.ptp(sink[1]), np.ptp(source[1]))
+        if abs(sink[0][0] - source[0][0]) > 1e-5 * spread[0] or abs(sink[1][0] - source[1][0]) > 1e-5 * spread[1]:
+            raise BenchError(f"pull_*_{index}.dat: the two sweeps do not start from the same rest")
+        current = np.concatenate([sink[0][::-1], source[0][1:]])
+        pulled = np.concatenate([sink[1][::-1], source[1][1:]]) - source[1][0]
+        if np.any(np.diff(current) <= 0):
+            raise BenchError(f"pull_*_{index}.dat: output current is not monotonic in the gate drive "
+                             f"at {level:.3g} V")
+        result.append(np.interp(pull_grid(), current, pulled))
+    return np.array(result)
+
+
+def held_boost(folder, mirror):
+    """The boost of the held slew tables, each with one gate DRIVE from rest: the pull follows the gate alone."""
+    result = {}
+    middle = len(PULL_EDGES)
+    for side in ("source", "sink"):
+        data = table(folder / f"pull_{side}_{middle}.dat", ["v-sweep", "i(vrd)"])
+        shift, pulled = np.abs(data["v-sweep"] - data["v-sweep"][0]), data["i(vrd)"]
+        if shift[-1] < DRIVE or np.any(np.diff(shift) <= 0):
+            raise BenchError(f"pull_{side}_{middle}.dat: the gate sweep does not reach the held drive of {DRIVE} V")
+        result[side] = float(mirror_boost(mirror, np.interp(DRIVE, shift, pulled) - pulled[0])[0])
+        if result[side] < LEAST_BOOST:
+            raise BenchError(f"the held {side} drive does not turn the boost on")
+    return result
+
+
+def mirror_boost(mirror, pulled):
+    """Static boost for pulls from rd: rd settles where its own current meets the pull."""
+    grid = np.linspace(mirror["mirror_low"], mirror["mirror_high"], MIRROR_POINTS)
+    own, boost = np.array(mirror["mirror_current"]), np.array(mirror["mirror_boost"])
+    result = []
+    for each in np.atleast_1d(pulled):
+        net = own + each
+        negative = np.flatnonzero(net <= 0)
+        if negative.size == 0:
+            level = grid[-1]
+        elif negative[0] == 0:
+            level = grid[0]
+        else:
+            k = int(negative[0])
+            level = grid[k - 1] + net[k - 1] * (grid[k] - grid[k - 1]) / (net[k - 1] - net[k])
+        result.append(np.interp(level, grid, boost))
+    return np.array(result)
 
 
 def slew_grid(vdd):
@@ -256,7 +303,7 @@ def held_file(path):
     return difference[order], slew[order], merged["i(vhold)"][order]
 
 
-def slew_tables(folder, vdd, fit):
+def slew_tables(folder, vdd, boost):
     """Rest slew current, and the slew current per ampere of boost with either driver driven."""
     reach, grid = slew_grid(vdd)
     rows = {"rest": [], "source": [], "sink": []}
@@ -276,15 +323,12 @@ def slew_tables(folder, vdd, fit):
         # drive's own pull at zero difference: each driven table starts from zero
         measured = {}
         for state in ("source", "sink"):
-            held_difference, held_slew, current = held(folder, level, state)
+            held_difference, held_slew, _ = held(folder, level, state)
             held_difference = held_difference - centre
             shifted = held_slew - np.interp(0.0, held_difference, held_slew)
-            reference = boost_at(current, fit)
-            boosted = reference >= LEAST_BOOST
-            if boosted.sum() < 0.5 * boosted.size or not boosted[np.argmin(np.abs(held_difference))]:
-                raise BenchError(f"the held {state} drive at the {level} level does not turn the boost on")
-            gain = (shifted - np.interp(held_difference, difference, slew))[boosted] / reference[boosted]
-            rows[state].append(np.interp(grid, held_difference[boosted], gain))
+            reference = np.full_like(held_difference, boost[state])
+            gain = (shifted - np.interp(held_difference, difference, slew)) / reference
+            rows[state].append(np.interp(grid, held_difference, gain))
             measured[state] = (held_difference, reference, held_slew)
         if level == "mid":
             source, sink = measured["source"], measured["sink"]
@@ -295,6 +339,20 @@ def slew_tables(folder, vdd, fit):
                       "sink": np.concatenate([sink[1][lower], np.zeros(upper.sum())]),
                       "transistor": np.concatenate([sink[2][lower], source[2][upper]])}
     return reach, {name: np.array(row) for name, row in rows.items()}, slopes, points
+
+
+def follow_capacitance(steered, miller, tail, vdd):
+    """Tail capacitance of the model's slewing term: the steered output's charge per volt into the folding
+    nodes beyond the Miller capacitance, over the tail's slope against its gate at vdd/2."""
+    step = (vdd - 0.4) / (TAIL_LEVELS - 1)
+    middle = TAIL_LEVELS // 2
+    slope = (tail[middle + 1] - tail[middle - 1]) / (2 * step)
+    if slope <= 0:
+        raise BenchError("the tail node does not follow its gate at vdd/2")
+    if steered <= miller:
+        raise BenchError(f"the steered output takes {steered * 1e12:.3g} pF, no more than the Miller "
+                         f"capacitance of {miller * 1e12:.3g} pF")
+    return (steered - miller) / slope
 
 
 def stage_fit(folder):
@@ -357,19 +415,16 @@ def derive(folder, vdd, samples, draws):
     result["offset_sigma"] = [float(np.std(samples[:, k], ddof=1)) for k in range(3)]
     result["offset_draw"] = [float(draw) for draw in draws]
 
-    # boost
-    fit = []
-    for side, sign in (("source", 1.0), ("sink", -1.0)):
-        data = table(folder / f"boost_{side}.dat", ["i(vout)", "i(vtp)"])
-        fit.append(boost_fit(sign * data["i(vout)"], data["i(vtp)"]))
-    for side, (gain, sub, limit) in zip(("source", "sink"), fit):
-        result[f"boost_{side}_gain"] = gain
-        result[f"boost_{side}_sub"] = sub
-        result[f"boost_{side}_limit"] = limit
-        result[f"boost_{side}_lag"] = boost_lag(folder / f"boost_step_{side}.dat")
+    # boost: the mirror node rd and what the sense devices pull from it
+    mirror = mirror_tables(folder, vdd)
+    result.update(mirror)
+    result["pull_level"] = pull_levels(vdd)
+    result["pull_scale"] = PULL_SCALE
+    result["pull_reach"] = PULL_REACH
+    result["pull"] = list(pull_rows(folder, vdd).ravel())
 
     # slew tables
-    reach, rows, slopes, points = slew_tables(folder, vdd, fit)
+    reach, rows, slopes, points = slew_tables(folder, vdd, held_boost(folder, mirror))
     result["slew_scale"] = SLEW_SCALE
     result["slew_reach"] = reach
     result["rest_slew"] = list(rows["rest"].ravel())
@@ -402,8 +457,11 @@ def derive(folder, vdd, samples, draws):
     result["peak_sink"] = -value(folder / "peak_sink.dat", "i(vhold)")
     if result["peak_source"] <= 0 or result["peak_sink"] <= 0:
         raise BenchError("peak output currents have the wrong sign")
-    result["tail_n_capacitance"] = value(folder / "tail_n.dat", "capacitance")
-    result["tail_p_capacitance"] = value(folder / "tail_p.dat", "capacitance")
+    # the tail that follows the output: a fall's steered state for the n
+    # tail, a rise's for the p tail, each per volt of the tail at vdd/2
+    for tail, state in (("n", "bottom"), ("p", "top")):
+        result[f"tail_{tail}_capacitance"] = follow_capacitance(
+            value(folder / f"steered_{state}.dat", "capacitance"), result["miller"], result[f"tail_{tail}"], vdd)
     currents, charges = gate_charge(folder)
     result["charge_current"] = list(currents)
     result["charge"] = list(charges)
@@ -413,10 +471,10 @@ def derive(folder, vdd, samples, draws):
 # parameter file
 
 ORDER = ("vdd", "miller", "leak", "second_pole", "quiescent", "class_ab_voltage", "peak_source", "peak_sink",
-         "boost_source_gain", "boost_source_sub", "boost_source_limit", "boost_sink_gain", "boost_sink_sub",
-         "boost_sink_limit", "boost_source_lag", "boost_sink_lag", "tail_n_capacitance", "tail_p_capacitance",
-         "steer_width", "offset_nominal", "offset_sigma", "offset_draw", "slew_scale", "slew_reach", "rest_slew",
-         "source_slew", "sink_slew", "tail_n", "tail_p", "charge_current", "charge")
+         "mirror_low", "mirror_high", "mirror_rest", "pull_scale", "pull_reach", "tail_n_capacitance",
+         "tail_p_capacitance", "steer_width", "offset_nominal", "offset_sigma", "offset_draw", "slew_scale",
+         "slew_reach", "rest_slew", "source_slew", "sink_slew", "mirror_current", "mirror_boost",
+         "mirror_capacitance", "pull_level", "pull", "tail_n", "tail_p", "charge_current", "charge")
 
 
 def parameter_text(modes, origin):
@@ -610,8 +668,10 @@ def main():
             spice("loop.sp", work, common, ["loop_dc_top.dat"])
             rest = table(work / "rest_l5.dat", ["v(xbuffer.pu)", "v(xbuffer.pd)"])
             spice("boost.sp", work, {**common, "REST_PU": f"{rest['v(xbuffer.pu)'][0]:.6f}",
-                                     "REST_PD": f"{rest['v(xbuffer.pd)'][0]:.6f}"},
-                  ["boost_sink.dat", "boost_step_sink.dat"])
+                                     "REST_PD": f"{rest['v(xbuffer.pd)'][0]:.6f}",
+                                     "HOLD": f"{vdd - MIRROR_HOLD:.6f}",
+                                     "PULL_LEVELS": " ".join(f"{level:.6g}" for level in pull_levels(vdd))},
+                  [f"pull_sink_{len(pull_levels(vdd)) - 1}.dat", "node.dat"])
             samples = []
             for seed in range(1, OFFSET_SAMPLES + 1):
                 sample = work / f"sample_{seed}"

@@ -20,6 +20,9 @@ module nipslew #(
   localparam int TAILS = 11;
   localparam int CHARGES = 13;
   localparam int SECTIONS = 5;
+  localparam int MIRRORS = 61;
+  localparam int PULLS = 61;
+  localparam int PULL_ROWS = 9;
 
   // parameters of the mode, filled in by the generated file
   real vdd;
@@ -30,9 +33,8 @@ module nipslew #(
   real class_ab_voltage;
   real peak_source;
   real peak_sink;
-  real boost_source_gain, boost_source_sub, boost_source_limit;
-  real boost_sink_gain, boost_sink_sub, boost_sink_limit;
-  real boost_source_lag, boost_sink_lag;
+  real mirror_low, mirror_high, mirror_rest;
+  real pull_scale, pull_reach;
   real tail_n_capacitance, tail_p_capacitance;
   real steer_width;
   real offset_nominal[LEVELS];
@@ -46,9 +48,15 @@ module nipslew #(
   real tail_p[TAILS];
   real charge_current[CHARGES];
   real charge[CHARGES];
+  real mirror_current[MIRRORS];
+  real mirror_boost[MIRRORS];
+  real mirror_capacitance[MIRRORS];
+  real pull_level[PULL_ROWS];
+  real pull[PULL_ROWS * PULLS];
 
   // state
   real miller_node;
+  real mirror;
   real boost_source, boost_sink;
   real node[SECTIONS];
   real n_tail_last, p_tail_last, charge_last;
@@ -69,17 +77,22 @@ module nipslew #(
          + (offset_nominal[2] + offset_draw[2] * offset_sigma[2]) * (x - middle) / (high - middle);
   endfunction
 
+  // position of x on points spaced evenly in asinh(x / scale) from -reach
+  // to reach, held at the ends
+  function automatic real asinh_position(input real x, input real scale, input real reach, input int points);
+    real span;
+    span = $asinh(reach / scale);
+    return clamp(($asinh(x / scale) + span) / (2.0 * span) * (points - 1), 0.0, points - 1);
+  endfunction
+
   // slew table (0 at rest, 1 and 2 per ampere of boost from the sourcing
   // and the sinking driver) at the input level (0.2 V, vdd/2, vdd-0.2 V
   // rows) and the input difference (asinh-spaced points)
   function automatic real slew_table(input int which, input real level, input real difference);
-    real position, fraction, row_weight, reach, low, high;
+    real position, fraction, row_weight, low, high;
     real value[LEVELS];
     int k, row;
-    reach = $asinh(slew_reach / slew_scale);
-    position = ($asinh(difference / slew_scale) + reach) / (2.0 * reach) * (POINTS - 1);
-    if (position < 0.0) position = 0.0;
-    if (position > POINTS - 1) position = POINTS - 1;
+    position = asinh_position(difference, slew_scale, slew_reach, POINTS);
     k = int'($floor(position));
     if (k > POINTS - 2) k = POINTS - 2;
     fraction = position - k;
@@ -128,6 +141,38 @@ module nipslew #(
                      / (charge_current[k + 1] - charge_current[k]);
   endfunction
 
+  // rd's own current into it (0), the boost (1) and rd's capacitance (2) at
+  // rd, on an even grid from mirror_low to mirror_high
+  function automatic real mirror_at(input int which, input real level);
+    real position, fraction;
+    int k;
+    position = clamp((level - mirror_low) / (mirror_high - mirror_low) * (MIRRORS - 1), 0.0, MIRRORS - 1);
+    k = int'($floor(position));
+    if (k > MIRRORS - 2) k = MIRRORS - 2;
+    fraction = position - k;
+    if (which == 0) return mirror_current[k] * (1.0 - fraction) + mirror_current[k + 1] * fraction;
+    if (which == 1) return mirror_boost[k] * (1.0 - fraction) + mirror_boost[k + 1] * fraction;
+    return mirror_capacitance[k] * (1.0 - fraction) + mirror_capacitance[k + 1] * fraction;
+  endfunction
+
+  // change of the current into rd that the sense devices make at the output
+  // current (asinh-spaced points) and the output level (rows at pull_level,
+  // linear between them and flat beyond)
+  function automatic real pull_at(input real level, input real current);
+    real position, fraction, weight, below, above;
+    int k, row;
+    position = asinh_position(current, pull_scale, pull_reach, PULLS);
+    k = int'($floor(position));
+    if (k > PULLS - 2) k = PULLS - 2;
+    fraction = position - k;
+    row = 0;
+    while (row < PULL_ROWS - 2 && level > pull_level[row + 1]) row++;
+    weight = clamp((level - pull_level[row]) / (pull_level[row + 1] - pull_level[row]), 0.0, 1.0);
+    below = pull[row * PULLS + k] * (1.0 - fraction) + pull[row * PULLS + k + 1] * fraction;
+    above = pull[(row + 1) * PULLS + k] * (1.0 - fraction) + pull[(row + 1) * PULLS + k + 1] * fraction;
+    return below * (1.0 - weight) + above * weight;
+  endfunction
+
   function automatic real clamp(input real x, input real low, input real high);
     if (x < low) return low;
     if (x > high) return high;
@@ -141,6 +186,7 @@ module nipslew #(
     for (int k = 0; k < SECTIONS; k++) node[k] = out;
     i_out = 0.0;
     boost = 0.0;
+    mirror = mirror_rest;
     boost_source = 0.0;
     boost_sink = 0.0;
     slew = 0.0;
@@ -188,12 +234,14 @@ module nipslew #(
     i_out = 2.0 * quiescent * $sinh(drive / class_ab_voltage);
     out = out + STEP * (i_out - ladder_current) / miller;
 
-    // boost from either driver's current, behind the lag of its mirror node
-    boost_source += (clamp(boost_source_gain * i_out - boost_source_sub, 0.0, boost_source_limit)
-                     - boost_source) * STEP / (boost_source_lag + STEP);
-    boost_sink += (clamp(-boost_sink_gain * i_out - boost_sink_sub, 0.0, boost_sink_limit)
-                   - boost_sink) * STEP / (boost_sink_lag + STEP);
-    boost = boost_source + boost_sink;
+    // boost: the mirror node rd is charged by its own devices and pulled
+    // by the sense devices; its copies give the boost, counted on the
+    // driver that carries the output current
+    mirror = clamp(mirror + STEP * (mirror_at(0, mirror) + pull_at(out, i_out)) / mirror_at(2, mirror),
+                   mirror_low, mirror_high);
+    boost = mirror_at(1, mirror);
+    boost_source = i_out >= 0.0 ? boost : 0.0;
+    boost_sink = i_out < 0.0 ? boost : 0.0;
 
     // panel ladder
     section_current[0] = ladder_current;

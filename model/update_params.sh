@@ -1,6 +1,6 @@
 #!/bin/sh
 # model/params/<corner>.svh from the model bench on the extracted netlist at
-# every locked corner; takes about five minutes on three cores
+# every locked corner; takes about nine minutes on three cores
 set -eu
 cd "$(dirname "$0")/.."
 corners="tt ss_cold ss_hot ff_cold ff_hot"

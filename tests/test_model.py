@@ -72,68 +72,137 @@ def test_figure_failures(text, message):
 
 # fits
 
-def test_boost_fit_recovers_clamp():
-    current = np.linspace(0, 1e-3, 201)
-    boost = np.clip(0.0125 * current - 0.3e-6, 0, 8e-6)
-    gain, sub, limit = bench.boost_fit(current, boost)
-    assert gain == pytest.approx(0.0125, rel=0.02)
-    assert sub == pytest.approx(0.3e-6, rel=0.1)
-    assert limit == pytest.approx(8e-6, rel=0.02)
-
-
-def test_boost_fit_without_boost_fails():
-    with pytest.raises(bench.BenchError, match="no boost"):
-        bench.boost_fit(np.linspace(0, 1e-3, 50), np.zeros(50))
-
-
-def test_boost_of_either_driver():
-    fit = ((0.01, 0.1e-6, 10e-6), (0.02, 0.2e-6, 5e-6))
-    assert bench.boost_at(100e-6, fit) == pytest.approx(0.9e-6)
-    assert bench.boost_at(-100e-6, fit) == pytest.approx(1.8e-6)
-    assert bench.boost_at(-1e-3, fit) == pytest.approx(5e-6)
-    assert bench.boost_at(0.0, fit) == 0
-
-
-def boost_step_file(path, final, dead, tau, end=2.1e-6):
-    # a gate step's boost: nothing until a dead time after the middle of the ramp, then a first-order rise
-    time = np.linspace(0, end, 4201)
-    start = bench.STEP_START + bench.STEP_RAMP / 2 + dead
-    boost = np.where(time > start, final * (1 - np.exp(-(time - start) / tau)), 0.0)
+def write_columns(path, header, rows):
     with open(path, "w") as handle:
-        handle.write(" time i(vtp)\n")
-        for instant, flow in zip(time, boost):
-            handle.write(f" {instant:.9e} {flow:.9e}\n")
-    return path
+        handle.write(" " + " ".join(header) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{number:.9e}" for number in row) + "\n")
 
 
-@pytest.mark.parametrize("dead, tau", [(0.0, 40e-9), (0.0, 120e-9), (50e-9, 30e-9), (30e-9, 90e-9)])
-def test_boost_lag_from_a_step(tmp_path, dead, tau):
-    path = boost_step_file(tmp_path / "boost_step_source.dat", 10e-6, dead, tau)
-    assert bench.boost_lag(path) == pytest.approx(dead + tau, rel=0.02)
+def diode(level, vdd=5.0):
+    # a square-law copy that turns on 1 V below vdd
+    return 20e-6 * np.clip(vdd - 1.0 - level, 0, None) ** 2
 
 
-def test_boost_lag_still_rising_fails(tmp_path):
-    path = boost_step_file(tmp_path / "boost_step_sink.dat", 10e-6, 0.0, 600e-9)
-    with pytest.raises(bench.BenchError, match="not settled"):
-        bench.boost_lag(path)
+def mirror_files(folder, vdd=5.0, rest=4.88, capacitance=0.5e-12):
+    """rd's sweep: a diode from vdd less 0.4 uA of subtraction that leaves saturation above rest."""
+    level = np.arange(vdd - bench.MIRROR_SPAN, vdd - bench.MIRROR_TOP + 1e-9, 0.02)
+    own = diode(level, vdd) + 0.4e-6 * np.tanh((rest - level) / 0.05)
+    write_columns(folder / "node.dat", ["v-sweep", "v(xboost.rd)", "i(vrd)", "i(vtp)"],
+                  zip(level, level, own, diode(level, vdd)))
+    count = int(np.floor((bench.MIRROR_SPAN - bench.MIRROR_TOP) / bench.MIRROR_AC_STEP + 1e-6)) + 1
+    for k in range(count):
+        write_columns(folder / f"node_ac_{k}.dat", ["frequency", "capacitance", "capacitance"],
+                      [(1e6, capacitance * (1 + 0.01 * k), 0.0)])
 
 
-def test_boost_lag_without_boost_fails(tmp_path):
-    path = boost_step_file(tmp_path / "boost_step_sink.dat", 0.0, 0.0, 50e-9)
-    with pytest.raises(bench.BenchError, match="holds no boost"):
-        bench.boost_lag(path)
+def test_mirror_tables_on_the_grid(tmp_path):
+    mirror_files(tmp_path)
+    mirror = bench.mirror_tables(tmp_path, 5.0)
+    assert mirror["mirror_low"] == pytest.approx(5.0 - bench.MIRROR_SPAN)
+    assert mirror["mirror_high"] == pytest.approx(5.0 - bench.MIRROR_TOP)
+    assert mirror["mirror_rest"] == pytest.approx(4.88, abs=2e-3)
+    grid = np.linspace(mirror["mirror_low"], mirror["mirror_high"], bench.MIRROR_POINTS)
+    assert np.allclose(mirror["mirror_boost"], diode(grid), atol=2e-8)
+    assert len(mirror["mirror_capacitance"]) == bench.MIRROR_POINTS
+    assert mirror["mirror_capacitance"][0] == pytest.approx(0.5e-12)
+    assert mirror["mirror_capacitance"][-1] == pytest.approx(0.5e-12 * 1.17, rel=0.01)
 
 
-@pytest.mark.parametrize("dead", [-bench.STEP_START, -4e-9])
-def test_boost_lag_ahead_of_the_step_fails(tmp_path, dead):
-    path = boost_step_file(tmp_path / "boost_step_source.dat", 10e-6, dead, 1e-9)
-    with pytest.raises(bench.BenchError, match="leads its gate step"):
-        bench.boost_lag(path)
+def test_mirror_without_a_rest_fails(tmp_path):
+    mirror_files(tmp_path, rest=6.0)
+    with pytest.raises(bench.BenchError, match="cross zero once"):
+        bench.mirror_tables(tmp_path, 5.0)
 
 
-def test_boost_lag_of_a_missing_file_fails(tmp_path):
+def test_mirror_with_a_missing_capacitance_fails(tmp_path):
+    mirror_files(tmp_path)
+    (tmp_path / "node_ac_3.dat").unlink()
     with pytest.raises(bench.BenchError, match="cannot read"):
-        bench.boost_lag(tmp_path / "boost_step_source.dat")
+        bench.mirror_tables(tmp_path, 5.0)
+
+
+def pull_files(folder, gain=0.01, start=0.0):
+    # each side pulls gain times its output current from rd, from a rest at start
+    gate = np.linspace(0, 1.2, 121)
+    for side, sign in (("source", 1.0), ("sink", -1.0)):
+        current = start + sign * 2e-3 * gate ** 2
+        for index in range(len(bench.pull_levels(5.0))):
+            write_columns(folder / f"pull_{side}_{index}.dat", ["v-sweep", "i(vout)", "i(vrd)"],
+                          zip(-sign * gate, current, 0.3e-6 - gain * np.abs(current - start)))
+
+
+def test_pull_levels_close_in_on_both_rails():
+    levels = bench.pull_levels(5.0)
+    assert levels == sorted(levels)
+    assert levels[0] == pytest.approx(0.2) and levels[-1] == pytest.approx(4.8)
+    assert levels[len(levels) // 2] == pytest.approx(2.5)
+    assert np.allclose(np.array(levels) + np.array(levels[::-1]), 5.0)
+
+
+def test_pull_rows_start_at_zero_and_pull_both_ways(tmp_path):
+    pull_files(tmp_path, start=2e-6)
+    rows = bench.pull_rows(tmp_path, 5.0)
+    grid = bench.pull_grid()
+    assert rows.shape == (len(bench.pull_levels(5.0)), bench.PULL_POINTS)
+    assert grid[0] == pytest.approx(-bench.PULL_REACH) and grid[-1] == pytest.approx(bench.PULL_REACH)
+    # the kink at rest is resolved on the grid's spacing there, about 4 uA
+    assert np.interp(2e-6, grid, rows[4]) == pytest.approx(0.0, abs=0.01 * 4e-6)
+    assert np.interp(1e-3, grid, rows[4]) == pytest.approx(-0.01 * (1e-3 - 2e-6), rel=1e-3)
+    assert np.interp(-1e-3, grid, rows[4]) == pytest.approx(-0.01 * (1e-3 + 2e-6), rel=1e-3)
+
+
+def test_pull_rows_need_one_rest(tmp_path):
+    pull_files(tmp_path)
+    path = tmp_path / "pull_sink_8.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[2] = "1.0e-3"
+    path.write_text("\n".join([lines[0], " ".join(fields), *lines[2:]]) + "\n")
+    with pytest.raises(bench.BenchError, match="same rest"):
+        bench.pull_rows(tmp_path, 5.0)
+
+
+def test_static_boost_where_rd_meets_the_pull(tmp_path):
+    mirror_files(tmp_path)
+    mirror = bench.mirror_tables(tmp_path, 5.0)
+    boost = bench.mirror_boost(mirror, np.array([0.0, -1e-6, -10e-6]))
+    # at rest rd sits at rest; beyond, the diode carries the pull less the
+    # subtraction's 0.4 uA
+    assert boost[0] == pytest.approx(0.0, abs=1e-9)
+    assert boost[1] == pytest.approx(1e-6 - 0.4e-6, rel=0.03)
+    assert boost[2] == pytest.approx(10e-6 - 0.4e-6, rel=0.01)
+
+
+def test_held_boost_follows_the_gate(tmp_path):
+    mirror_files(tmp_path)
+    pull_files(tmp_path)
+    boost = bench.held_boost(tmp_path, bench.mirror_tables(tmp_path, 5.0))
+    # DRIVE of gate gives 2 mA/V^2 DRIVE^2 of output current, of which the
+    # sense devices pull a hundredth
+    expected = 0.01 * 2e-3 * bench.DRIVE ** 2 - 0.4e-6
+    assert boost["source"] == pytest.approx(expected, rel=0.01)
+    assert boost["sink"] == pytest.approx(expected, rel=0.01)
+
+
+def test_held_boost_needs_the_drive(tmp_path):
+    mirror_files(tmp_path)
+    pull_files(tmp_path)
+    middle = len(bench.PULL_EDGES)
+    path = tmp_path / f"pull_source_{middle}.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:30]) + "\n")
+    with pytest.raises(bench.BenchError, match="does not reach the held drive"):
+        bench.held_boost(tmp_path, bench.mirror_tables(tmp_path, 5.0))
+
+
+def test_follow_capacitance_beyond_the_miller_capacitance():
+    tail = list(0.5 * np.linspace(0.2, 4.8, bench.TAIL_LEVELS))
+    assert bench.follow_capacitance(3.0e-12, 2.6e-12, tail, 5.0) == pytest.approx(0.8e-12)
+    with pytest.raises(bench.BenchError, match="no more than the Miller"):
+        bench.follow_capacitance(2.5e-12, 2.6e-12, tail, 5.0)
+    with pytest.raises(bench.BenchError, match="does not follow"):
+        bench.follow_capacitance(3.0e-12, 2.6e-12, tail[::-1], 5.0)
 
 
 def test_stage_fit_recovers_class_ab_law(tmp_path):
@@ -220,6 +289,8 @@ def test_committed_parameters_are_complete(corner):
         assert len(mode["rest_slew"]) == 3 * bench.SLEW_POINTS
         assert len(mode["tail_n"]) == bench.TAIL_LEVELS
         assert len(mode["charge"]) == 2 * bench.GATE_STEPS - 1
+        assert len(mode["mirror_current"]) == bench.MIRROR_POINTS
+        assert len(mode["pull"]) == len(bench.pull_levels(mode["vdd"])) * bench.PULL_POINTS
 
 
 # decks and environment
@@ -395,3 +466,39 @@ def test_model_agrees_in_both_simulators(tmp_path):
     for name, number in results["verilator"].items():
         bound = 7.4 if name.endswith("_us") else 4.6 / 0.1
         assert 0 < number < bound, name
+
+
+def lines_bench(folder):
+    """The include folder with the committed tt parameters, and the sources of tb_lines."""
+    simulators()
+    include = folder / "include"
+    include.mkdir()
+    shutil.copy(ROOT / "model" / "params" / "tt.svh", include / "nipslew_params.svh")
+    return include, [ROOT / "model" / name for name in ("nipslew.sv", "tb_lines.sv")]
+
+
+def test_lines_agree_in_both_simulators(tmp_path):
+    include, sources = lines_bench(tmp_path)
+    # one short rise after 8 us of rest, sampled every 10 ns
+    arguments = ["+first=8000", "+line=2000", "+edges=1", "+ramp=20", "+sample=10", "+wave=lines.dat"]
+    waves = {}
+    for name, simulate in (("verilator", verilator), ("icarus", icarus)):
+        folder = tmp_path / name
+        folder.mkdir()
+        found = bench.figures(simulate(folder, "tb_lines", sources, include, arguments),
+                              ("bottom_static_v", "top_static_v"))
+        assert found["bottom_static_v"] == pytest.approx(0.2, abs=2e-3)
+        assert found["top_static_v"] == pytest.approx(4.8, abs=2e-3)
+        waves[name] = np.loadtxt(folder / "lines.dat", skiprows=1)
+    assert waves["verilator"].shape == waves["icarus"].shape == (1000, 3)
+    assert np.allclose(waves["verilator"], waves["icarus"], rtol=0, atol=1e-6)
+    # at rest at 0.2 V before the edge, past 80% of the step 1 us after it
+    scale, output = waves["verilator"][:, 0], waves["verilator"][:, 2]
+    assert abs(np.interp(7.99e-6, scale, output) - 0.2) < 5e-3
+    assert np.interp(9e-6, scale, output) > 0.2 + 0.8 * 4.6
+
+
+def test_lines_bench_needs_its_plusargs(tmp_path):
+    include, sources = lines_bench(tmp_path)
+    with pytest.raises(subprocess.CalledProcessError):
+        icarus(tmp_path, "tb_lines", sources, include, ["+first=3000"])

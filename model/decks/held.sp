@@ -14,10 +14,10 @@ rref iref 0 100meg
 
 xbuffer vdd 0 inp out out small iref nipslew
 
-* output, driver gates, folding nodes and tail nodes, each open (1e12 Ohm)
+* output, driver gates and folding nodes, each open (1e12 Ohm)
 * or held (1 mOhm). Held at rest, fb and fd take the current that the
 * Miller capacitors take while the output slews.
-vhold hold 0 dc 2.5 pwl(0 2.5 1m 2.5)
+vhold hold 0 dc 2.5 ac 0 pwl(0 2.5 1m 2.5)
 rhold hold out 1e12
 vshift shift 0 dc 0 pwl(0 0 1m 0)
 vpu gpu shift dc 4 ac 0
@@ -28,10 +28,6 @@ vfb gfb 0 4.6
 rfb gfb xbuffer.fb 1e12
 vfd gfd 0 0.4
 rfd gfd xbuffer.fd 1e12
-vtn gtn 0 dc 1 ac 0
-rtn gtn xbuffer.tn 1e12
-vtp gtp 0 dc 4 ac 0
-rtp gtp xbuffer.tp 1e12
 
 .control
 set num_threads=1
@@ -116,6 +112,46 @@ foreach name bottom mid top
   wrdata held_{$name}_source.dat v(inp) v(out) i(vhold) i(vfb) i(vfd)
 end
 
+* the output held at vdd/2 and moved by 1 V of ac, with the input at 0.2 V
+* (a fall's steered state) or vdd-0.2 V (a rise's) and everything else
+* held at that input's rest: the charge per volt of output that the folding
+* nodes take, the Miller capacitors' and that of the tail that follows the
+* output. The tail's own capacitance would count its input devices' gate
+* capacitance, which moves with it.
+let index = 0
+foreach name bottom top
+  setplot const
+  let level = levels[10*index]
+  let index = index + 1
+  alter vin dc = $&level
+  alter rhold = 1e12
+  alter rpu = 1e12
+  alter rpd = 1e12
+  alter rfb = 1e12
+  alter rfd = 1e12
+  op
+  let rest_pu = v(xbuffer.pu)
+  let rest_pd = v(xbuffer.pd)
+  let rest_fb = v(xbuffer.fb)
+  let rest_fd = v(xbuffer.fd)
+  alter vpu dc = $&rest_pu
+  alter vpd dc = $&rest_pd
+  alter vfb dc = $&rest_fb
+  alter vfd dc = $&rest_fd
+  alter vhold dc = $&middle
+  alter rhold = 1e-3
+  alter rpu = 1e-3
+  alter rpd = 1e-3
+  alter rfb = 1e-3
+  alter rfd = 1e-3
+  alter @vhold[acmag] = 1
+  ac lin 1 1e6 1e6
+  let capacitance = imag(i(vfb)+i(vfd))/(2*pi*frequency)
+  wrdata steered_{$name}.dat capacitance
+  setplot const
+  alter @vhold[acmag] = 0
+end
+
 * at the middle level from here on: rest state first
 setplot const
 alter vin dc = $&middle
@@ -136,26 +172,6 @@ set rest_pu = $&rest_pu
 set rest_pd = $&rest_pd
 set rest_tn = $&rest_tn
 set rest_tp = $&rest_tp
-
-* tail node capacitance, each node held at rest in turn
-alter vtn dc = $rest_tn
-alter vtp dc = $rest_tp
-alter rtn = 1e-3
-alter @vtn[acmag] = 1
-ac lin 1 1e6 1e6
-let capacitance = -imag(i(vtn))/(2*pi*frequency)
-wrdata tail_n.dat capacitance
-setplot const
-alter rtn = 1e12
-alter @vtn[acmag] = 0
-alter rtp = 1e-3
-alter @vtp[acmag] = 1
-ac lin 1 1e6 1e6
-let capacitance = -imag(i(vtp))/(2*pi*frequency)
-wrdata tail_p.dat capacitance
-setplot const
-alter rtp = 1e12
-alter @vtp[acmag] = 0
 
 * driver gate charge: one gate held and moved from rest, the other set by
 * the class-AB control, the output held at rest

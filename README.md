@@ -70,7 +70,7 @@ SIGNOFF PASS.
 | output error 20 us after power-up | 10 mV | 0.14 mV | ff_hot, small mode | 0.13 mV | ff_hot, small mode |
 | line-end error, twelve-line pattern | 10 mV | 0.40 mV | tt | 0.43 mV | tt |
 | line-end error after full-swing edges | 10 mV | 0.61 mV | ff_hot, small mode | 0.62 mV | ff_hot, small mode |
-| model against transistors, large-panel settling | 15% | | | 13.2% | tt |
+| model against transistors, large-panel settling | 15% | | | 12.9% | tt |
 | partial fall to 2.0 V, large panel (project row) | 5.0 us | 1.33 us | ss_hot | 1.40 us | ss_cold |
 | partial rise from 2.0 V, large panel (project row) | 5.0 us | 0.99 us | ss_cold | 1.28 us | ss_hot |
 | partial fall to 2.0 V, small panel (project row) | 2.0 us | 0.83 us | ss_cold | 0.93 us | ss_cold |
@@ -80,7 +80,8 @@ SIGNOFF PASS.
 | tail after each edge (project row) | 0.05% | 0.041% | ss_hot, small mode, large ladder | 0.049% | ss_hot, small mode, large ladder |
 | negative dc gain points (project row) | 0 | 0 | | 0 | |
 | boost remainder at rest, 30 samples (project row) | 0.5 uA | 0.12 uA | ff_cold, large mode | schematic row | |
-| model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 2.10 us | ss_cold, fall |
+| model against transistors, worst edge of four alternating lines (project row) | 15% | | | 12.0% | tt |
+| model's settling, large panel, rise and fall (project rows) | 5.0 us | | | 1.87 us | ss_cold, fall |
 | model's settling, small panel, rise and fall (project rows) | 2.0 us | | | 1.68 us | ss_hot, fall |
 | model parameters against the committed files (project row) | 1% | | | 0% | every corner |
 | model, Verilator against Icarus (project row) | 1% | | | 0% | every corner |
@@ -88,7 +89,12 @@ SIGNOFF PASS.
 
 The model rows come from the command bench `model`, which characterises the
 extracted buffer at each corner, runs `model/nipslew.sv` in Verilator and
-Icarus and compares it with the transistors. The stretch rows on the
+Icarus and compares it with the transistors: on the settle bench's two edges
+(the specification's row) and over four alternating full-swing lines from
+rest at 0.2 V, where each fall follows a line at the top (`model_lines`).
+Both rows judge tt; at the other corners the model differs from the
+transistors by 8.2 to 22.9% and 7.4 to 22.6% (datasheet, real-number
+model). The stretch rows on the
 extracted buffer: large-panel settling within 3.5 us is met (1.46 and
 1.73 us); the 1.5 mV offset sigma is met at vdd/2 (0.85 mV) and vdd-0.3 V
 (1.38 mV, ss_hot) and missed at 0.3 V (1.78 mV, ff_hot). These 30-sample
@@ -327,7 +333,7 @@ failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | ip/ | the top cell `nipslew.spice` (includes its blocks, used for LVS), one file for each block, `nipslew_wires.spice` with the estimated wire loads for schematic simulation; the slice's `polarity_switch.spice` (hand-written) and `nipslew_pair.spice`, `gamma_string.spice`, `decoder_p.spice` and `decoder_n.spice`, typed out by `slice_netlists.py` |
-| model/ | the real-number SystemVerilog model (`nipslew.sv`, its testbench and edge meter), the command bench `model` with its characterisation decks, the generated parameters of each locked corner |
+| model/ | the real-number SystemVerilog model (`nipslew.sv`, its testbenches `tb_nipslew.sv` and `tb_lines.sv` and its edge meter), the command bench `model` with its characterisation decks, the generated parameters of each locked corner |
 | layout/ | one klayout.db script a drawn cell: `nipslew.py` (the buffer strip), `decoder.py` (both decoder strips), `gamma_string.py`, `polarity_switch.py` and `nipslew_pair.py` (the drawn slice, placing the others); `kit.py` with the kit's layers and device primitives; `picture.py` for the layout PNGs |
 | crossings/ | the configurations of `make crossings`, the once-only runs outside the locked corners, of the buffer and of the slice |
 | sweeps/ | the configuration of `make sweeps`, the slice's runs too long for CI |
