@@ -1642,6 +1642,28 @@ and 0.62 to 0.87 us. The drawn cells pass DRC and LVS in
   0.9, 1.0 and 1.1 uA.
 
 
+CI time with the snubber
+------------------------
+``.ci/run`` on a clean clone with an empty HOME, eight cores, on the circuit
+of the section above took 4,110 s: pytest 390 passed, then ``signoff run`` of
+``signoff/slice_cells.toml`` 1,342 s, ``signoff/decoder.toml`` 680 s,
+``signoff/nipslew.toml`` 2,247 s, ``signoff/layout.toml`` 32 s and
+``signoff/boost.toml`` 172 s (all SIGNOFF PASS), and ``signoff/slice.toml``
+3,952 s (SIGNOFF OPEN with its three pending rows), with figures equal to
+those of the run before it that the README and datasheet quote. The slice
+took 1,150 s longer than before (2,799 s): with the double injection every
+``slice_loop`` case solves the slice's operating point twice, by source
+stepping each time, and the AC sweeps have five times the points. CI stays
+over the 30 minutes it aims at; this is open.
+
+The next clean-clone run, on the same circuit with changes to the documents
+alone, took 3,624 s: ``signoff/slice_cells.toml`` 975 s,
+``signoff/decoder.toml`` 603 s, ``signoff/boost.toml`` 184 s,
+``signoff/layout.toml`` 29 s, ``signoff/nipslew.toml`` 1,842 s and
+``signoff/slice.toml`` 3,496 s, with the same verdicts and figures. The
+spread between the two runs is the machine's, not the circuit's.
+
+
 Model over alternating lines
 ----------------------------
 The model bench compared the model with the transistors on the settle
@@ -1671,11 +1693,12 @@ current, the boost and rd's capacitance against rd with both gates at rest,
 and, with rd held 0.7 V below vdd, what the sense devices pull against
 output current at nine output levels. Driven by the transistors' own output
 current and level through six lines at tt, this rd follows the extracted
-strip's within 0.09 V for 90% of the time, and 0.45 V at worst, low by
-about 0.35 V where a rise follows a line at the bottom; a 1.2 V gate step
-turns the boost on in 53 to 55 ns against the cell's 58 ns. Runs at tt on the way, each ``signoff sim``
-of the bench or the model in Verilator on its parameters against the same
-transistor runs:
+strip's within 0.09 V for 90% of the time and within 0.45 V at worst, low
+by about 0.35 V where a rise follows a line at the bottom. After a 1.2 V
+gate step in 10 ns its boost reaches 1 - 1/e of its final value 53 to 55 ns
+after the step's middle, against 58 ns in the cell. Runs at tt on the way,
+each a ``signoff sim`` of the bench or the model in Verilator on that run's
+parameters against the same transistor runs:
 
 1. The mirror node alone, with the slew tables per ampere of the boost that
    it gives at each held point's output current, was 44 to 51% slow: the
@@ -1683,10 +1706,10 @@ transistor runs:
    of each edge, which the model leaves out.
 2. With the charge of the tail that follows the input added (both tails'
    terms at every instant) it read 9.8% over the lines and 8.8% and 5.5%
-   on the settle edges. It was not kept: the held decks' boost follows the
-   held gate alone (5.6 to 6.5 uA, read from rd in ``held.sp``), while the
-   tables had been scaled by 0.6 to 12.0 uA estimated from the held output
-   current.
+   on the settle edges, all early. It was not kept: the held decks' boost
+   follows the held gate alone (5.6 to 6.5 uA, read from rd in
+   ``held.sp``), while the tables had been scaled by 0.6 to 12.0 uA
+   estimated from the held output current.
 3. With the tables scaled by the boost of the held gate (0.5 V of drive) it
    was 29 to 47% fast with that tail charge, and without it the rises were
    within 4.3% and the falls 16.2 to 20.0% slow (``model_agreement`` would
@@ -1698,7 +1721,7 @@ transistor runs:
 4. Kept: without the input's tail charge, the tail that follows the output
    takes the charge per volt that a steered output gives the held folding
    nodes beyond the Miller capacitance (``held.sp``, 1 V of AC on the output
-   held at vdd/2 with the input at 0.2 V or vdd-0.2 V): 2.87 and 2.93 pF
+   held at vdd/2 with the input at 0.2 V or vdd-0.2 V): 2.88 and 2.92 pF
    against 2.66 pF, 0.27 and 0.26 pF per volt of tail at tt where the tails'
    own capacitance at rest read 0.83 and 0.62 pF, since it counted the gate
    capacitance of the input devices that move with the tail. At tt
@@ -1716,23 +1739,13 @@ settle edges differed by 16.6 to 23.9%. The model's own settling meets the
 ``model_*`` rows at every corner (1.87 us large, ss_cold fall; 1.68 us
 small, ss_hot fall).
 
-CI time with the snubber
-------------------------
-``.ci/run`` on a clean clone with an empty HOME, eight cores, on the circuit
-of the section above took 4,110 s: pytest 390 passed, then ``signoff run`` of
-``signoff/slice_cells.toml`` 1,342 s, ``signoff/decoder.toml`` 680 s,
-``signoff/nipslew.toml`` 2,247 s, ``signoff/layout.toml`` 32 s and
-``signoff/boost.toml`` 172 s (all SIGNOFF PASS), and ``signoff/slice.toml``
-3,952 s (SIGNOFF OPEN with its three pending rows), with figures equal to
-those of the run before it that the README and datasheet quote. The slice
-took 1,150 s longer than before (2,799 s): with the double injection every
-``slice_loop`` case solves the slice's operating point twice, by source
-stepping each time, and the AC sweeps have five times the points. CI stays
-over the 30 minutes it aims at; this is open.
-
-The next clean-clone run, on the same circuit with changes to the documents
-alone, took 3,624 s: ``signoff/slice_cells.toml`` 975 s,
-``signoff/decoder.toml`` 603 s, ``signoff/boost.toml`` 184 s,
-``signoff/layout.toml`` 29 s, ``signoff/nipslew.toml`` 1,842 s and
-``signoff/slice.toml`` 3,496 s, with the same verdicts and figures. The
-spread between the two runs is the machine's, not the circuit's.
+``.ci/run`` on a clean clone with an empty HOME, eight cores, on this model
+took about 2,830 s: pytest 394 passed, then ``signoff run`` of
+``signoff/slice_cells.toml`` 651 s, ``signoff/decoder.toml`` 487 s,
+``signoff/boost.toml`` 143 s, ``signoff/layout.toml`` 21 s and
+``signoff/nipslew.toml`` 1,812 s (all SIGNOFF PASS; its spec rows 1,161 s
+and its two faults 651 s), and ``signoff/slice.toml`` 2,710 s (SIGNOFF OPEN
+with its three pending rows, figures unchanged). The model bench now runs
+the lines deck and ``tb_lines.sv`` at every corner as well, in the main run
+and under the limiter fault. CI stays over the 30 minutes it aims at; this
+is open.

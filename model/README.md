@@ -13,7 +13,7 @@ With the input difference `e = inp + offset - out`, each step evaluates:
 |---|---|
 | input offset | `offset = nominal + draw * sigma`, piecewise linear in `inp` between 0.3 V, vdd/2 and vdd-0.3 V |
 | slew current | `slew = rest(inp, e) + boost_source * source(inp, e) + boost_sink * sink(inp, e)` |
-| tail nodes | the tail node that follows the output adds `tanh(e / steer_width) * C_tail * d(tail)/dt` (sign by pair), `C_tail` being the charge per volt that a steered output gives the folding nodes beyond the Miller capacitance |
+| tail nodes | the tail node that follows the output adds `tanh(e / steer_width) * C_tail * d(tail)/dt` (sign by pair), `C_tail` being the charge that a steered output gives the folding nodes beyond the Miller capacitance, per volt of the tail |
 | Miller integrator | `miller * dv = (slew + tail - leak * (v - vdd/2)) * dt - dQ_gate(i_out)` |
 | second pole | `pole = second_pole * sqrt(i_out^2 + 4 Iq^2) / (2 Iq)` |
 | class-AB stage | `drive = V_ab * asinh(demand / 2 Iq)`, clipped at the peak source and sink currents, `i_out = 2 Iq sinh(drive / V_ab)` |
@@ -24,14 +24,15 @@ With the input difference `e = inp + offset - out`, each step evaluates:
 
 The slew tables are indexed by `inp` (rows at 0.2 V, vdd/2 and vdd-0.2 V) and
 by `e` (81 points spaced evenly in `asinh(e / 20 mV)`), and are interpolated
-linearly in both. The mirror node's tables run on 61 even steps of rd from
-vdd-1.8 V to vdd-20 mV; the pull table on 61 output currents spaced evenly in
-`asinh(i / 20 uA)` up to 3 mA, in nine rows of output level (0.2, 0.4, 0.7
-and 1.2 V from either rail, and vdd/2), since the driver that carries the
-current leaves saturation near its rail and needs more gate, and so more
-sense current, for the same output current. The mirror node carries its
-state from one line to the next: after a line at the top, the ladder's
-slow tail still holds rd part of the way down when the next edge starts. The loop is two-pole: DC gain `slope / leak`, gain-bandwidth
+linearly in both. The mirror node's tables hold 61 evenly spaced values of
+rd from vdd-1.8 V to vdd-20 mV; the pull table 61 output currents spaced
+evenly in `asinh(i / 20 uA)` up to 3 mA, in nine rows of output level (0.2,
+0.4, 0.7 and 1.2 V from either rail, and vdd/2), since the driver that
+carries the current leaves saturation near its rail and needs more gate,
+and so more sense current, for the same output current. The mirror node
+carries its state from one line to the next: after a line at the top, the
+ladder's slow tail still holds rd part of the way down when the next edge
+starts. The loop is two-pole: DC gain `slope / leak`, gain-bandwidth
 `slope / (2 pi miller)` and a second pole that moves with the drivers'
 transconductance.
 
