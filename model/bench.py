@@ -548,19 +548,23 @@ def largest_change(new, old):
 
 # simulators
 
-def simulate_model(simulator, folder, include, points, result):
+def run_testbench(simulator, folder, include, top, sources, plusargs):
+    """Compile and run one testbench of the model; the text that it prints."""
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(MODEL / name) for name in ("nipslew.sv", "edge_meter.sv", "tb_nipslew.sv")]
-    plusargs = [f"+points={points}", f"+slew={result}"]
+    sources = [str(MODEL / name) for name in sources]
     if simulator == "verilator":
-        run(["verilator", "--binary", "--timing", "-O3", "-j", "1", "--top-module", "tb_nipslew",
-             "-Mdir", str(folder / "obj"), f"-I{include}", "-o", "tb_nipslew", *sources],
-            folder, "compile.log", "verilator")
-        text = run([str(folder / "obj" / "tb_nipslew"), *plusargs], folder, "run.log", "the Verilator model")
-    else:
-        run(["iverilog", "-g2012", f"-I{include}", "-s", "tb_nipslew", "-o", str(folder / "tb_nipslew.vvp"),
-             *sources], folder, "compile.log", "iverilog")
-        text = run(["vvp", "-n", str(folder / "tb_nipslew.vvp"), *plusargs], folder, "run.log", "the Icarus model")
+        objects = folder / f"obj_{top}"
+        run(["verilator", "--binary", "--timing", "-O3", "-j", "1", "--top-module", top, "-Mdir", str(objects),
+             f"-I{include}", "-o", top, *sources], folder, f"compile_{top}.log", "verilator")
+        return run([str(objects / top), *plusargs], folder, f"{top}.log", f"the Verilator {top}")
+    run(["iverilog", "-g2012", f"-I{include}", "-s", top, "-o", str(folder / f"{top}.vvp"), *sources],
+        folder, f"compile_{top}.log", "iverilog")
+    return run(["vvp", "-n", str(folder / f"{top}.vvp"), *plusargs], folder, f"{top}.log", f"the Icarus {top}")
+
+
+def simulate_model(simulator, folder, include, points, result):
+    text = run_testbench(simulator, folder, include, "tb_nipslew", ("nipslew.sv", "edge_meter.sv", "tb_nipslew.sv"),
+                         [f"+points={points}", f"+slew={result}"])
     return figures(text, FIGURES)
 
 
@@ -607,19 +611,9 @@ def transistor_statics(folder):
 
 def simulate_lines(simulator, folder, include):
     """The model over the lines: each edge's settling and its static outputs."""
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(MODEL / name) for name in ("nipslew.sv", "tb_lines.sv")]
     plusargs = [f"+first={round(LINES_FIRST * 1e9)}", f"+line={round(LINE * 1e9)}", f"+edges={LINES_EDGES}",
                 f"+ramp={round(LINES_RAMP * 1e9)}", f"+sample={round(LINES_SAMPLE * 1e9)}", "+wave=lines.dat"]
-    if simulator == "verilator":
-        run(["verilator", "--binary", "--timing", "-O3", "-j", "1", "--top-module", "tb_lines",
-             "-Mdir", str(folder / "obj"), f"-I{include}", "-o", "tb_lines", *sources],
-            folder, "compile_lines.log", "verilator")
-        text = run([str(folder / "obj" / "tb_lines"), *plusargs], folder, "lines.log", "the Verilator lines")
-    else:
-        run(["iverilog", "-g2012", f"-I{include}", "-s", "tb_lines", "-o", str(folder / "tb_lines.vvp"), *sources],
-            folder, "compile_lines.log", "iverilog")
-        text = run(["vvp", "-n", str(folder / "tb_lines.vvp"), *plusargs], folder, "lines.log", "the Icarus lines")
+    text = run_testbench(simulator, folder, include, "tb_lines", ("nipslew.sv", "tb_lines.sv"), plusargs)
     statics = figures(text, ("bottom_static_v", "top_static_v"))
     return lines_settling(folder, "lines.dat", {"bottom": statics["bottom_static_v"],
                                                 "top": statics["top_static_v"]})
