@@ -1745,7 +1745,12 @@ took about 2,830 s: pytest 394 passed, then ``signoff run`` of
 ``signoff/boost.toml`` 143 s, ``signoff/layout.toml`` 21 s and
 ``signoff/nipslew.toml`` 1,812 s (all SIGNOFF PASS; its spec rows 1,161 s
 and its two faults 651 s), and ``signoff/slice.toml`` 2,710 s (SIGNOFF OPEN
-with its three pending rows, figures unchanged). The model bench now runs
-the lines deck and ``tb_lines.sv`` at every corner as well, in the main run
-and under the limiter fault. CI stays over the 30 minutes it aims at; this
-is open.
+with its three pending rows, figures unchanged). The next clean-clone run,
+with the model bench's two testbenches sharing one runner and the same
+figures, took about 3,550 s: ``signoff/slice_cells.toml`` 932 s,
+``signoff/decoder.toml`` 689 s, ``signoff/boost.toml`` 178 s,
+``signoff/layout.toml`` 32 s, ``signoff/nipslew.toml`` 2,314 s (spec rows
+1,491 s, faults 823 s) and ``signoff/slice.toml`` 3,372 s, with the same
+verdicts; the spread is the machine's. The model bench now runs the lines
+deck and ``tb_lines.sv`` at every corner as well, in the main run and under
+the limiter fault. CI stays over the 30 minutes it aims at; this is open.
