@@ -61,6 +61,7 @@ LINES_EDGES = 4
 LINES_RAMP = 20e-9
 LINES_SAMPLE = 5e-9
 LINES_TAIL = 2.5e-6
+# the lines run between 0.2 V and vdd-0.2 V
 BOTTOM = 0.2
 FIGURES = ("large_rise_us", "large_fall_us", "small_rise_us", "small_fall_us", "slew_rise_vus",
            "slew_fall_vus", "small_slew_rise_vus", "small_slew_fall_vus")
@@ -584,7 +585,8 @@ def lines_end():
 
 
 def lines_settling(folder, filename, statics):
-    """Each edge's 99.9% settling around the static output at its final level (us), first edge first."""
+    """Each edge's 99.9% settling around the static output at its final level (us), first edge first;
+    statics holds (input level, static output) pairs."""
     data = read(str(folder), filename, ["time", "v(dac)", "v(out)"])
     data.cover(LINES_FIRST - 0.5 * LINE, lines_end())
     result = []
@@ -593,30 +595,20 @@ def lines_settling(folder, filename, statics):
         before, final = (data.at(data["v(dac)"], start + offset * LINE) for offset in (-0.5, 0.5))
         if (final > before) != (k % 2 == 0) or abs(final - before) < 1.0:
             raise BenchError(f"{filename}: edge {k + 1} is not the full-swing {'rise' if k % 2 == 0 else 'fall'}")
-        static = statics["top" if final > before else "bottom"]
+        static = settle.static_at(statics, final)
         _, _, _, _, own = settle.edge(data, start, start + LINE, before, final, LINES_TAIL, static)
         result.append(own * 1e6)
     return result
 
 
-def transistor_statics(folder):
-    result = {}
-    for level in ("bottom", "top"):
-        data = table(folder / f"lines_{level}.dat", ["v(dac)", "v(out)"])
-        result[level] = float(data["v(out)"][0])
-    if not result["bottom"] < BOTTOM + 0.1 < result["top"]:
-        raise BenchError("the lines deck's static outputs are not at the two levels")
-    return result
-
-
-def simulate_lines(simulator, folder, include):
+def simulate_lines(simulator, folder, include, vdd):
     """The model over the lines: each edge's settling and its static outputs."""
     plusargs = [f"+first={round(LINES_FIRST * 1e9)}", f"+line={round(LINE * 1e9)}", f"+edges={LINES_EDGES}",
                 f"+ramp={round(LINES_RAMP * 1e9)}", f"+sample={round(LINES_SAMPLE * 1e9)}", "+wave=lines.dat"]
     text = run_testbench(simulator, folder, include, "tb_lines", ("nipslew.sv", "tb_lines.sv"), plusargs)
     statics = figures(text, ("bottom_static_v", "top_static_v"))
-    return lines_settling(folder, "lines.dat", {"bottom": statics["bottom_static_v"],
-                                                "top": statics["top_static_v"]})
+    return lines_settling(folder, "lines.dat", [(BOTTOM, statics["bottom_static_v"]),
+                                                (vdd - BOTTOM, statics["top_static_v"])])
 
 
 def relative_difference(first, second):
@@ -692,7 +684,8 @@ def main():
         spice("lines.sp", work, {"HEADER": setting["SIGNOFF_HEADER"], "NETLIST": setting["SIGNOFF_NETLIST"],
                                  "ROOT": ROOT, "PWL": lines_pwl(), "STOP": f"{lines_end():.9g}"},
               ["lines_top.dat"])
-        transistor_lines = lines_settling(work, "lines.dat", transistor_statics(work))
+        transistor_lines = lines_settling(work, "lines.dat",
+                                          settle.static_outputs(str(work), ("lines_bottom.dat", "lines_top.dat")))
 
         # parameters against the committed ones
         include = folder / "include"
@@ -709,7 +702,7 @@ def main():
         for simulator in SIMULATORS:
             results[simulator] = simulate_model(simulator, folder / simulator, include, point_file,
                                                 folder / simulator / "slew.txt")
-            edges = simulate_lines(simulator, folder / simulator, include)
+            edges = simulate_lines(simulator, folder / simulator, include, vdd)
             results[simulator].update({f"lines_edge{k + 1}_us": number for k, number in enumerate(edges)})
         model = results["verilator"]
         disagreement = relative_difference(results["verilator"], results["icarus"])

@@ -31,10 +31,10 @@ def settling(scale, error, band, start, stop, label):
     return exit - start
 
 
-def static_outputs(folder):
+def static_outputs(folder, filenames=STATIC_FILES):
     # output at each input level from the deck's operating points
     result = []
-    for filename in STATIC_FILES:
+    for filename in filenames:
         values = columns(folder, filename, ["v(dac)", "v(out)"])
         if len(values["v(dac)"]) != 1:
             raise DataError(f"{filename}: {len(values['v(dac)'])} rows, expected one operating point")

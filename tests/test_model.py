@@ -366,17 +366,23 @@ def lines_file(path, tau, offset=0.0, rising_first=True):
 
 def test_lines_settling_of_known_edges(tmp_path):
     lines_file(tmp_path / "lines.dat", 0.2e-6, offset=1e-3)
-    found = bench.lines_settling(tmp_path, "lines.dat", {"bottom": 0.201, "top": 4.801})
+    found = bench.lines_settling(tmp_path, "lines.dat", [(0.2, 0.201), (4.8, 4.801)])
     assert len(found) == bench.LINES_EDGES
     # each edge from about 4.6 V off, within 0.1% of the step of its own level
     for number in found:
         assert number == pytest.approx(0.2 * np.log(1000), rel=2e-3)
 
 
+def test_lines_settling_needs_a_static_output_at_each_level(tmp_path):
+    lines_file(tmp_path / "lines.dat", 0.2e-6)
+    with pytest.raises(bench.DataError, match="no operating point at the input level 4.8 V"):
+        bench.lines_settling(tmp_path, "lines.dat", [(0.2, 0.2)])
+
+
 def test_lines_settling_needs_a_rise_first(tmp_path):
     lines_file(tmp_path / "lines.dat", 0.2e-6, rising_first=False)
     with pytest.raises(bench.BenchError, match="edge 1"):
-        bench.lines_settling(tmp_path, "lines.dat", {"bottom": 0.2, "top": 4.8})
+        bench.lines_settling(tmp_path, "lines.dat", [(0.2, 0.2), (4.8, 4.8)])
 
 
 def test_lines_settling_of_a_short_waveform_fails(tmp_path):
@@ -384,7 +390,7 @@ def test_lines_settling_of_a_short_waveform_fails(tmp_path):
     text = (tmp_path / "full.dat").read_text().splitlines()
     (tmp_path / "lines.dat").write_text("\n".join(text[: len(text) // 2]) + "\n")
     with pytest.raises(bench.DataError, match="truncated"):
-        bench.lines_settling(tmp_path, "lines.dat", {"bottom": 0.2, "top": 4.8})
+        bench.lines_settling(tmp_path, "lines.dat", [(0.2, 0.2), (4.8, 4.8)])
 
 
 def test_bench_without_signoff_exits_nonzero():
