@@ -1753,4 +1753,7 @@ figures, took about 3,550 s: ``signoff/slice_cells.toml`` 932 s,
 1,491 s, faults 823 s) and ``signoff/slice.toml`` 3,372 s, with the same
 verdicts; the spread is the machine's. The model bench now runs the lines
 deck and ``tb_lines.sv`` at every corner as well, in the main run and under
-the limiter fault. CI stays over the 30 minutes it aims at; this is open.
+the limiter fault. A third run, with the lines' static outputs read through
+``nipslew.settle``, took about 3,480 s (pytest 395 passed;
+``signoff/nipslew.toml`` 2,295 s, ``signoff/slice.toml`` 3,290 s) with the
+same verdicts. CI stays over the 30 minutes it aims at; this is open.
